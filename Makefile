@@ -1,0 +1,44 @@
+# kitad build and test
+PYTHON ?= python3
+PDK ?= ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ddcc_amp ddcc_int comparator dac bias
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all schematics netlists sim pytest test clean
+all: netlists
+
+schematics: $(CELLS:%=xschem/%.sch)
+netlists: $(CELLS:%=build/%.spice)
+
+xschem/%.sch: xschem/%.py xschem/schematic.py
+	$(PYTHON) $<
+
+# xschem comments out the top .subckt lines; restore them so the netlist is a cell
+build/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+# main job: the channel at typical at -20, 0 and +20 mV
+sim: netlists
+	signoff sim signoff/kitad.toml channel --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits non-zero on SIGNOFF FAIL and ERROR; OPEN lists what stands in signoff/pending
+test: netlists pytest
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,195 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kitad import bitstream, post, tracking, transfer
+from kitad.waveforms import MeasurementError, read_table
+
+CASES = Path(__file__).parent / "cases"
+SIGNALS = json.loads((CASES / "signals.json").read_text())
+PERIOD = bitstream.PERIOD
+EDGE = bitstream.FIRST_EDGE
+DELAY = 5e-9
+
+
+def dout_wave(decided, high=1.2):
+    """Piecewise-constant output that takes each decision 5 ns after its edge."""
+    time, level = [0.0], [high if decided[0] < 0 else 0.0]
+    for cycle, value in enumerate(decided):
+        change = EDGE + cycle * PERIOD + DELAY
+        time += [change - 1e-12, change + 1e-12]
+        level += [level[-1], high if value > 0 else 0.0]
+    time.append(EDGE + len(decided) * PERIOD + 2 * DELAY)
+    level.append(level[-1])
+    return np.array(time), np.array(level)
+
+
+def pattern(lead, body, cycles=320, count=300):
+    lead = (lead * (cycles - count))[: cycles - count]
+    return np.array(lead + (body * count)[:count])
+
+
+def spiked_time(cycles=320, steps=40):
+    return np.linspace(0, EDGE + cycles * PERIOD, cycles * steps + 1)
+
+
+def add_spike(time, error, cycle, phase, volts):
+    instant = EDGE + (cycle + phase) * PERIOD
+    error[np.argmin(np.abs(time - instant))] += volts
+
+
+# tables
+
+def test_table_reads_columns_by_name():
+    table = read_table(CASES / "tables" / "good.txt", ["time", "V(b)"])
+    assert table["v(b)"] == pytest.approx([2.0, 2.5, 3.0])
+
+
+@pytest.mark.parametrize("name", ["garbled", "ragged", "empty", "backwards", "nan"])
+def test_bad_table_fails(name):
+    with pytest.raises(MeasurementError):
+        read_table(CASES / "tables" / f"{name}.txt")
+
+
+def test_missing_table_and_vector_fail():
+    with pytest.raises(MeasurementError, match="no such"):
+        read_table(CASES / "tables" / "absent.txt")
+    with pytest.raises(MeasurementError, match="no vector"):
+        read_table(CASES / "tables" / "good.txt", ["time", "v(c)"])
+
+
+# bitstream
+
+@pytest.mark.parametrize("case", SIGNALS["bitstream"])
+def test_bitstream_mean(case):
+    decided = pattern(case["lead"], case["body"])
+    time, level = dout_wave(decided)
+    read = bitstream.decisions(time, level, 1.2, 320)
+    assert np.array_equal(read, decided)
+    assert bitstream.mean_of_last(read) == pytest.approx(case["mean"], abs=1e-12)
+
+
+def test_bitstream_short_run_fails():
+    time, level = dout_wave(pattern([1], [1, -1], cycles=200, count=150))
+    with pytest.raises(MeasurementError, match="before cycle"):
+        bitstream.decisions(time, level, 1.2, 320)
+    with pytest.raises(MeasurementError, match="fewer than 300"):
+        bitstream.mean_of_last(np.ones(299))
+
+
+# tracking
+
+@pytest.mark.parametrize("case", SIGNALS["tracking"])
+def test_worst_tracking_window_and_sign(case):
+    time = spiked_time()
+    error = np.zeros_like(time)
+    for cycle, phase, volts in case["spikes"]:
+        add_spike(time, error, cycle, phase, volts)
+    vy1 = 1.1 + 0.1 * np.sin(time * 1e5)
+    vy2 = np.full_like(time, 1.45)
+    vy3 = np.full_like(time, 1.2)
+    measured = tracking.tracking_error(vy1 - vy2 + vy3 + error, vy1, vy2, vy3)
+    worst = tracking.worst_tracking(time, measured, EDGE + 20 * PERIOD, EDGE + 320 * PERIOD)
+    assert worst == pytest.approx(case["worst"], abs=1e-9)
+
+
+def test_tracking_window_outside_run_fails():
+    time = spiked_time(cycles=10)
+    with pytest.raises(MeasurementError, match="outside"):
+        tracking.worst_tracking(time, np.zeros_like(time), 0.0, 1.0)
+
+
+@pytest.mark.parametrize("case", SIGNALS["settle"])
+def test_settle_time(case):
+    time = np.arange(0, 100.05, 0.1) * 1e-6
+    good = time >= case["good_from_us"] * 1e-6 - 1e-12
+    settled = tracking.settle_time(time, good, case["since_us"] * 1e-6)
+    if case["settle_us"] is None:
+        assert settled is None
+    else:
+        assert settled * 1e6 == pytest.approx(case["settle_us"], abs=1e-6)
+
+
+# transfer
+
+@pytest.mark.parametrize("case", SIGNALS["transfer"])
+def test_transfer_figures(case):
+    means = {float(volts): mean for volts, mean in case["means"].items()}
+    assert transfer.transfer_err(means) == pytest.approx(case["transfer_err"], abs=1e-8)
+    assert transfer.rise_min(means) == pytest.approx(case["rise_min"], abs=1e-12)
+    reordered = dict(reversed(list(means.items())))
+    assert transfer.rise_min(reordered) == pytest.approx(case["rise_min"], abs=1e-12)
+
+
+def test_transfer_needs_two_points():
+    with pytest.raises(MeasurementError):
+        transfer.transfer_err({0.0: 0.0})
+
+
+# whole bench scripts
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="", fmt="%.9g")
+
+
+def channel_tables(folder):
+    time = spiked_time()
+    for tag, run in SIGNALS["channel"]["runs"].items():
+        decided = np.array([1] * 20 + [1] * run["plus"] + [-1] * (300 - run["plus"]))
+        dout = np.interp(time, *dout_wave(decided))
+        columns = {"time": time, "dout": dout, "dvdd": np.full_like(time, 1.2)}
+        for stage in post.STAGES:
+            error = np.zeros_like(time)
+            for cycle, phase, where, volts in run["spikes"]:
+                if where == stage:
+                    add_spike(time, error, cycle, phase, volts)
+            y1, y2, y3 = 1.1 + 0.05 * np.cos(time * 3e5), np.full_like(time, 0.75), np.full_like(time, 1.1)
+            columns.update({f"{stage}_x": y1 - y2 + y3 + error, f"{stage}_y1": y1,
+                            f"{stage}_y2": y2, f"{stage}_y3": y3})
+        write_table(folder / f"channel_{tag}.txt", columns)
+
+
+def test_channel_script(tmp_path):
+    channel_tables(tmp_path)
+    figures = dict(line.split(" = ") for line in post.channel(tmp_path))
+    expected = SIGNALS["channel"]
+    assert float(figures["transfer_err"]) == pytest.approx(expected["transfer_err"], abs=1e-5)
+    assert float(figures["rise_min"]) == pytest.approx(expected["rise_min"], abs=1e-5)
+    assert float(figures["x_track_mv"]) == pytest.approx(expected["x_track_mv"], abs=1e-3)
+    assert float(figures["int1_z_start_m20_v"]) == pytest.approx(1.15, abs=1e-4)
+
+
+def test_channel_script_missing_run_fails(tmp_path):
+    channel_tables(tmp_path)
+    (tmp_path / "channel_0.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such"):
+        post.channel(tmp_path)
+
+
+@pytest.mark.parametrize("case", SIGNALS["startup"])
+def test_startup_script(tmp_path, case):
+    time = np.arange(0, 90.05, 0.1) * 1e-6
+    vcm = np.full_like(time, 1.1)
+    va_from = case.get("va_from_us", 12.0) * 1e-6 - 1e-12
+    columns = {"time": time, "va": np.where(time >= va_from, 1.3, 1.1), "vcm": vcm}
+    for stage in ("amp",) + post.STAGES:
+        y1, y2, y3 = np.full_like(time, 1.3), np.full_like(time, 1.65), np.full_like(time, 1.67)
+        error = np.zeros_like(time)
+        if stage == case["stage"]:
+            until = 1.0 if case["settled_us"] is None else case["settled_us"] * 1e-6 - 1e-12
+            error[time < until] = 0.1
+        columns.update({f"{stage}_x": y1 - y2 + y3 + error, f"{stage}_y1": y1,
+                        f"{stage}_y2": y2, f"{stage}_y3": y3})
+    write_table(tmp_path / "startup.txt", columns)
+    figures = dict(line.split(" = ") for line in post.startup(tmp_path))
+    assert float(figures["settle_us"]) == pytest.approx(case["expect_us"], abs=1e-6)
+
+
+def test_post_without_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.main(["channel"])
