@@ -36,9 +36,13 @@ op
 let z_dc_v = v(z1)
 let va_dc_v = v(va)
 print z_dc_v va_dc_v
-noise v(z1, vcm) vsig dec 20 1 2k
+noise v(z1, vcm) vsig dec 20 1 2k 1
 setplot noise2
 let vn_uv = inoise_total / 2 * 1e6
 print vn_uv
+
+* device shares for the post script
+set filetype=ascii
+write noise_summary.raw
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, tracking, transfer
+from . import bitstream, noise, tracking, transfer
 from .waveforms import MeasurementError, read_table
 
 # bridge inputs in mV and the tags of their printed figures
@@ -69,7 +69,23 @@ def startup(folder):
     return lines
 
 
-BENCHES = {"channel": channel, "startup": startup}
+# the amplifier's four output devices, X and Z sources and drivers
+AMP_OUTPUT = r"xamp\.xddcc\.xm(po|no)[xz]\."
+INT1 = r"xint1\."
+
+
+def noise_summary(folder):
+    values = noise.read_integrated(Path(folder) / "noise_summary.raw")
+    lines = []
+    for tag, pattern in (("amp_output", AMP_OUTPUT), ("int1", INT1)):
+        rms, part = noise.share(values, pattern)
+        # the source sits in one bridge arm, so the bridge difference is half of it
+        lines.append(f"{tag}_uv = {rms / 2 * 1e6:.4f}")
+        lines.append(f"{tag}_share_pct = {part * 100:.2f}")
+    return lines
+
+
+BENCHES = {"channel": channel, "startup": startup, "noise": noise_summary}
 
 
 def main(arguments):

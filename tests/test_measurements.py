@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kitad import bitstream, post, tracking, transfer
+from kitad import bitstream, noise, post, tracking, transfer
 from kitad.waveforms import MeasurementError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -193,3 +193,27 @@ def test_post_without_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         post.main(["channel"])
+
+
+# noise summary
+
+def test_noise_share_counts_each_device_once():
+    values = noise.read_integrated(CASES / "noise" / "summary.raw")
+    rms, part = noise.share(values, post.AMP_OUTPUT)
+    assert rms == pytest.approx(3.0e-6, rel=1e-9)
+    assert part == pytest.approx(0.36, rel=1e-9)
+    rms, part = noise.share(values, post.INT1)
+    assert rms == pytest.approx(2.6457513e-6, rel=1e-7)
+    assert part == pytest.approx(0.28, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["cut", "garbled", "absent"])
+def test_bad_noise_summary_fails(name):
+    with pytest.raises(MeasurementError):
+        noise.read_integrated(CASES / "noise" / f"{name}.raw")
+
+
+def test_noise_share_without_match_fails():
+    values = noise.read_integrated(CASES / "noise" / "summary.raw")
+    with pytest.raises(MeasurementError, match="no device"):
+        noise.share(values, r"xcmp\.")

@@ -1,0 +1,32 @@
+* integrator2: lossless DDCC integrator on grounded R1, R2 and C
+.subckt integrator2 IN DAC OUT VCM IB AVDD AVSS
+xddcc OUT DAC IN x OUT IB AVDD AVSS ddcc_int
+
+* R1, X to VCM: 10 x 30 kOhm rppd, w 1u (R1 = 300 kOhm, tau2 = R2 C2 = 4 clock periods)
+xr1_0 x r1_1 AVSS rppd w=1u l=116.5u b=0
+xr1_1 r1_1 r1_2 AVSS rppd w=1u l=116.5u b=0
+xr1_2 r1_2 r1_3 AVSS rppd w=1u l=116.5u b=0
+xr1_3 r1_3 r1_4 AVSS rppd w=1u l=116.5u b=0
+xr1_4 r1_4 r1_5 AVSS rppd w=1u l=116.5u b=0
+xr1_5 r1_5 r1_6 AVSS rppd w=1u l=116.5u b=0
+xr1_6 r1_6 r1_7 AVSS rppd w=1u l=116.5u b=0
+xr1_7 r1_7 r1_8 AVSS rppd w=1u l=116.5u b=0
+xr1_8 r1_8 r1_9 AVSS rppd w=1u l=116.5u b=0
+xr1_9 r1_9 VCM AVSS rppd w=1u l=116.5u b=0
+
+* R2, Z to VCM: the same unit and count as R1, so R1 = R2 tracks over corners
+xr2_0 OUT r2_1 AVSS rppd w=1u l=116.5u b=0
+xr2_1 r2_1 r2_2 AVSS rppd w=1u l=116.5u b=0
+xr2_2 r2_2 r2_3 AVSS rppd w=1u l=116.5u b=0
+xr2_3 r2_3 r2_4 AVSS rppd w=1u l=116.5u b=0
+xr2_4 r2_4 r2_5 AVSS rppd w=1u l=116.5u b=0
+xr2_5 r2_5 r2_6 AVSS rppd w=1u l=116.5u b=0
+xr2_6 r2_6 r2_7 AVSS rppd w=1u l=116.5u b=0
+xr2_7 r2_7 r2_8 AVSS rppd w=1u l=116.5u b=0
+xr2_8 r2_8 r2_9 AVSS rppd w=1u l=116.5u b=0
+xr2_9 r2_9 VCM AVSS rppd w=1u l=116.5u b=0
+
+* C, Z to VCM: 2 x 6.50 pF cap_cmim (13 pF), top plate on Z
+xc_0 OUT VCM cap_cmim w=65.8u l=65.8u
+xc_1 OUT VCM cap_cmim w=65.8u l=65.8u
+.ends integrator2

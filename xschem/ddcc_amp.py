@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""DDCC of the instrumentation amplifier: large PMOS pairs and a degenerated class A X and Z stage."""
+from pathlib import Path
+
+from schematic import nmos, pmos, rppd, wire_load, write
+
+pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout"),
+        ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
+
+
+def chain(prefix, top, bottom, units, w, l, why):
+    """Series rppd units from top to bottom, one instance each."""
+    nets = [top] + [f"{prefix.lower()}_{k}" for k in range(1, units)] + [bottom]
+    return [rppd(f"R{prefix}{k}", nets[k], nets[k + 1], w, l, why=why) for k in range(units)]
+
+
+devices = []
+
+# bias from IB
+# Every PMOS on the IB gate carries IB; the NMOS copies of cascode_n carry IB too.
+devices += [
+    pmos("MPB", "IB", "IB", "AVDD", "AVDD", "9u", "8u", why="W/L 9/8: IB diode, tail density"),
+    pmos("MPBN", "cascode_n", "IB", "AVDD", "AVDD", "9u", "8u", why="IB into the NMOS cascode diode"),
+    nmos("MNBC", "cascode_n", "cascode_n", "AVSS", "AVSS", "1.4u", "10u",
+         why="W/L 1.4/10: cascode_n near 1.57 V, driver Vds 0.53 V"),
+    nmos("MNBP", "cascode_p", "cascode_n", "AVSS", "AVSS", "1.4u", "10u", why="IB out of the PMOS cascode diode"),
+    pmos("MPBC", "cascode_p", "cascode_p", "AVDD", "AVDD", "1u", "10u",
+         why="W/L 1/10: cascode_p near 0.55 V, source Vsd 0.6 V"),
+    nmos("MNBG", "gate_p", "cascode_n", "AVSS", "AVSS", "1.4u", "10u", why="IB out of the source replica"),
+    pmos("MPBG", "gate_p", "gate_p", "gate_p_source", "AVDD", "18.5u", "8u",
+         why="replica of MPO at IB, 65/6 smaller"),
+]
+# The replica resistor is 65/6 times the source degeneration, so the sources copy IB by 65/6.
+# Its noise is common to X and Z and cancels at Z, so it may be narrow.
+devices += chain("BG", "AVDD", "gate_p_source", 4, "1u", "127u", why="33k unit: 65/6 of RSX")
+
+# tails
+devices += [
+    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", "9u", "8u", why="signal tail, IB"),
+    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", "9u", "8u", why="loop tail, IB"),
+]
+
+# input pairs
+# Bulks go to the tail, the common source.
+for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1")):
+    for gate, drain in ((left, "p"), (right, "n")):
+        devices.append(pmos(f"MP{gate}", drain, gate, tail, tail, "300u", "3u", ng=30,
+                            why="W/L 300/3, 900 um2: flicker and offset, gm/Id 21"))
+
+# mirror load
+# p must stay 0.3 V under tail_loop at the lowest output (VA 0.85 V), so the
+# degeneration is one unit only.
+devices += [
+    nmos("MNLP", "p", "p", "p_foot", "AVSS", "24u", "12u", ng=4, why="W/L 24/12: p near 1.05 V"),
+    nmos("MNLN", "n", "p", "n_foot", "AVSS", "24u", "12u", ng=4, why="W/L 24/12: p near 1.05 V"),
+    rppd("RLP", "p_foot", "AVSS", "1u", "105u", why="27k: mirror flicker down 2x"),
+    rppd("RLN", "n_foot", "AVSS", "1u", "105u", why="27k: mirror flicker down 2x"),
+]
+
+# X and Z branches, identical
+# Both ends are degenerated, because the branch noise current reaches the input times R1a.
+for out in ("X", "Z"):
+    name = out.lower()
+    source, top, bottom, foot = f"{name}_source", f"{name}_top", f"{name}_bottom", f"{name}_foot"
+    devices += chain(f"S{out}", "AVDD", source, 4, "4u", "47u", why="3k unit: 0.8 V, PMOS flicker down 4x")
+    devices += [
+        pmos(f"MPO{out}", top, "gate_p", source, "AVDD", "200u", "8u", ng=20,
+             why="W/L 200/8, 1600 um2: 65 uA source"),
+        pmos(f"MPC{out}", out, "cascode_p", top, "AVDD", "108u", "1u", ng=4, why="cascode: alpha = 1"),
+        nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "80u", "1u", ng=8, why="cascode: alpha = 1, wide for the floor"),
+        nmos(f"MNO{out}", bottom, "n", foot, "AVSS", "200u", "8u", ng=20,
+             why="W/L 200/8, 1600 um2: Vdsat 0.3 V at 115 uA"),
+        rppd(f"RN{out}", foot, "AVSS", "4u", "31u", why="2k: NMOS flicker down, 0.23 V at 115 uA"),
+    ]
+
+# wire loads
+for net, farad in (("n", "10f"), ("p", "10f"), ("gate_p", "10f"), ("X", "20f"),
+                   ("Z", "20f"), ("tail_signal", "5f"), ("tail_loop", "5f")):
+    devices.append(wire_load(f"CW_{net}", net, farad))
+
+write(Path(__file__).with_suffix(".sch"), "ddcc_amp", pins, devices)

@@ -1,0 +1,21 @@
+# ddcc_amp and amplifier design notes
+
+## IB pin near the floor
+The first bias hung a second PMOS diode under the IB diode to make the PMOS cascode gate. Body
+effect put that diode at 1.33 V, so the IB pin sat at 0.68 V at 3.3 V and would leave the bias
+block's sink no compliance at 3.0 V. The IB pin now lands on the IB diode alone (about 2.0 V), and
+the cascode gates come from copies of IB into their own diodes.
+
+## Output-device flicker
+With plain class A sources and drivers (65 uA, Vov near 0.5 V, 400 to 800 um2) each of the four
+output devices gave 3.9 uV rms from 1 Hz to 2 kHz at the input, and the amplifier read 9.0 uV.
+Higher overdrive barely helps these devices, because their flicker grows with Vgs. We degenerated
+the PMOS sources by 0.8 V in wide rppd and doubled their area (0.57 uV each), and degenerated the
+NMOS drivers and the mirror too, which brought the amplifier to 4.0 uV.
+
+## Output stuck low past +22 mV
+Degeneration of the NMOS drivers (5 kOhm) and of the mirror (55 kOhm) raised n and p to 1.3 and 1.36 V.
+At VA = 0.85 V the loop pair's tail sits near 1.48 V, so the pair ran out of Vsd, the X loop lost its
+gain and the regenerative Y1 loop jumped VA to 0.63 V at +23 mV. The drivers now have 2 kOhm and
+the mirror one 27 kOhm unit, so p idles at 1.05 V. The DC sweep is linear from -30 to +30 mV and
+retraces in both directions, at the cost of 0.7 uV more noise.

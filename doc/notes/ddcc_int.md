@@ -1,0 +1,23 @@
+# ddcc_int design notes
+
+## X loop stuck at the rail
+The first netlist drove the NMOS output gates from a net of their own, so the mirror output n floated
+and X sat at 1.66 V for every input. We tied n to the NMOS output gates, which makes n the
+high-impedance node of the class AB stage, and X then tracked Y3 within 10 mV.
+
+## Offset from the floating-pair sink
+Lengthening only the sink that takes the floating-pair current out of n (MNSF) broke its ratio to its
+reference, and X sat 290 mV above its target. Every current error at n is divided by the degenerated
+pair transconductance (about 2 uS), so 0.6 uA shows up as hundreds of millivolts. We lengthened MNSF
+and its reference MNB1 together (L 8 um), which restored the offset to 3 mV.
+
+## Output drivers in triode
+The first cascode bias left 0.11 V across MNO and 0.16 V across MPO, both below their saturation
+voltage, so the loop gain was 44 dB. The triode foot devices of the cascode stacks were lengthened to
+L 8 um, which puts the drivers in saturation and raises the loop gain to 47 dB.
+
+## Rise and fall skew from the degeneration resistors
+With the rppd body on AVSS the X falling edge after a 0.7 V DAC step was 15 ns later than the rising
+edge. The signal pair common mode moves with the DAC, and the substrate capacitance of the 300 kOhm
+source chains charges through them differently in the two directions. The units now sit in the pair
+N-well (body on the tail), which brings the skew to 2.5 ns at Y3 = VCM.
