@@ -20,57 +20,60 @@ devices = []
 # Every PMOS on the IB gate carries IB; the NMOS copies of cascode_n carry IB too.
 devices += [
     pmos("MPB", "IB", "IB", "AVDD", "AVDD", "9u", "8u", why="W/L 9/8: IB diode, tail density"),
-    pmos("MPBN", "cascode_n", "IB", "AVDD", "AVDD", "9u", "8u", why="IB into the NMOS cascode diode"),
-    nmos("MNBC", "cascode_n", "cascode_n", "AVSS", "AVSS", "1.4u", "10u",
-         why="W/L 1.4/10: cascode_n near 1.57 V, driver Vds 0.53 V"),
-    nmos("MNBP", "cascode_p", "cascode_n", "AVSS", "AVSS", "1.4u", "10u", why="IB out of the PMOS cascode diode"),
-    pmos("MPBC", "cascode_p", "cascode_p", "AVDD", "AVDD", "1u", "10u",
-         why="W/L 1/10: cascode_p near 0.55 V, source Vsd 0.6 V"),
-    nmos("MNBG", "gate_p", "cascode_n", "AVSS", "AVSS", "1.4u", "10u", why="IB out of the source replica"),
-    pmos("MPBG", "gate_p", "gate_p", "gate_p_source", "AVDD", "18.5u", "8u",
-         why="replica of MPO at IB, 65/6 smaller"),
+    pmos("MPBN", "cascode_n", "IB", "AVDD", "AVDD", "2.25u", "8u", why="IB/4 into the NMOS cascode diode"),
+    nmos("MNBC", "cascode_n", "cascode_n", "AVSS", "AVSS", "1.4u", "40u",
+         why="W/L 1.4/40: cascode_n near 1.57 V, driver Vds 0.53 V"),
+    nmos("MNBP", "cascode_p", "cascode_n", "AVSS", "AVSS", "1.4u", "40u", why="IB/4 out of the PMOS cascode diode"),
+    pmos("MPBC", "cascode_p", "cascode_p", "AVDD", "AVDD", "1u", "40u",
+         why="W/L 1/40: cascode_p near 0.55 V, source Vsd 0.6 V"),
+    nmos("MNBG", "gate_p", "cascode_n", "AVSS", "AVSS", "1.4u", "40u", why="IB/4 out of the source replica"),
+    pmos("MPBG", "gate_p", "gate_p", "gate_p_source", "AVDD", "9.2u", "16u",
+         why="replica of MPO at IB/4, 65/1.5 smaller"),
 ]
-# The replica resistor is 65/6 times the source degeneration, so the sources copy IB by 65/6.
+# The cascode and replica copies run at IB/4 to save supply current.
+# The replica resistor is 65/1.5 times the source degeneration, so the sources copy IB/4 by 65/1.5.
 # Its noise is common to X and Z and cancels at Z, so it may be narrow.
-devices += chain("BG", "AVDD", "gate_p_source", 4, "1u", "127u", why="33k unit: 65/6 of RSX")
+devices += chain("BG", "AVDD", "gate_p_source", 8, "1u", "240u", why="61k unit: 65/1.5 of RSX")
 
 # tails
 devices += [
-    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", "9u", "8u", why="signal tail, IB"),
-    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", "9u", "8u", why="loop tail, IB"),
+    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", "18u", "8u", why="signal tail, 2 IB: pair thermal noise"),
+    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", "18u", "8u", why="loop tail, 2 IB"),
 ]
 
 # input pairs
 # Bulks go to the tail, the common source.
 for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1")):
     for gate, drain in ((left, "p"), (right, "n")):
-        devices.append(pmos(f"MP{gate}", drain, gate, tail, tail, "300u", "3u", ng=30,
-                            why="W/L 300/3, 900 um2: flicker and offset, gm/Id 21"))
+        devices.append(pmos(f"MP{gate}", drain, gate, tail, tail, "1800u", "5u", ng=180,
+                            why="W/L 1800/5, 9000 um2: flicker, gm for the X loop"))
 
 # mirror load
 # p must stay 0.3 V under tail_loop at the lowest output (VA 0.85 V), so the
 # degeneration is one unit only.
 devices += [
-    nmos("MNLP", "p", "p", "p_foot", "AVSS", "24u", "12u", ng=4, why="W/L 24/12: p near 1.05 V"),
-    nmos("MNLN", "n", "p", "n_foot", "AVSS", "24u", "12u", ng=4, why="W/L 24/12: p near 1.05 V"),
-    rppd("RLP", "p_foot", "AVSS", "1u", "105u", why="27k: mirror flicker down 2x"),
-    rppd("RLN", "n_foot", "AVSS", "1u", "105u", why="27k: mirror flicker down 2x"),
+    nmos("MNLP", "p", "p", "p_foot", "AVSS", "96u", "24u", ng=16, why="W/L 96/24: flicker, p near 1.1 V"),
+    nmos("MNLN", "n", "p", "n_foot", "AVSS", "96u", "24u", ng=16, why="W/L 96/24: flicker, p near 1.1 V"),
+    rppd("RLP", "p_foot", "AVSS", "2u", "105u", why="13.5k: mirror flicker down"),
+    rppd("RLN", "n_foot", "AVSS", "2u", "105u", why="13.5k: mirror flicker down"),
 ]
 
 # X and Z branches, identical
 # Both ends are degenerated, because the branch noise current reaches the input times R1a.
+# The drivers' gate capacitance sits on n and slows the X loop, whose lag the Y1 loop
+# stretches 11 times, so 300/13 is about the largest driver that settles in 10 us when fast and hot.
 for out in ("X", "Z"):
     name = out.lower()
     source, top, bottom, foot = f"{name}_source", f"{name}_top", f"{name}_bottom", f"{name}_foot"
-    devices += chain(f"S{out}", "AVDD", source, 4, "4u", "47u", why="3k unit: 0.8 V, PMOS flicker down 4x")
+    devices += chain(f"S{out}", "AVDD", source, 4, "8u", "94u", why="3k unit: 0.8 V, wide for rppd flicker")
     devices += [
-        pmos(f"MPO{out}", top, "gate_p", source, "AVDD", "200u", "8u", ng=20,
-             why="W/L 200/8, 1600 um2: 65 uA source"),
+        pmos(f"MPO{out}", top, "gate_p", source, "AVDD", "400u", "16u", ng=40,
+             why="W/L 400/16, 6400 um2: 65 uA source, flicker"),
         pmos(f"MPC{out}", out, "cascode_p", top, "AVDD", "108u", "1u", ng=4, why="cascode: alpha = 1"),
         nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "80u", "1u", ng=8, why="cascode: alpha = 1, wide for the floor"),
-        nmos(f"MNO{out}", bottom, "n", foot, "AVSS", "200u", "8u", ng=20,
-             why="W/L 200/8, 1600 um2: Vdsat 0.3 V at 115 uA"),
-        rppd(f"RN{out}", foot, "AVSS", "4u", "31u", why="2k: NMOS flicker down, 0.23 V at 115 uA"),
+        nmos(f"MNO{out}", bottom, "n", foot, "AVSS", "300u", "13u", ng=30,
+             why="W/L 300/13, 3900 um2: flicker, Vdsat 0.3 V at 115 uA"),
+        rppd(f"RN{out}", foot, "AVSS", "12u", "93u", why="2k, wide: NMOS and rppd flicker down"),
     ]
 
 # wire loads

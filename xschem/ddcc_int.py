@@ -2,41 +2,60 @@
 """DDCC of the integrators: degenerated PMOS pairs and a class AB X and Z stage."""
 from pathlib import Path
 
-from schematic import nmos, pmos, rppd, wire_load, write
+from schematic import cmim, nmos, pmos, rppd, wire_load, write
 
 pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout"),
         ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
 
-# degeneration unit, about 50 kOhm (260 Ohm/sq, w 1 um)
-DEGENERATION_UNITS = 6
+# resistor unit, about 50 kOhm (260 Ohm/sq, w 1 um)
 UNIT_W, UNIT_L = "1u", "192u"
+DEGENERATION_UNITS = 6
+MIRROR_UNITS = 3
+OUTPUT_UNITS = 3
 
 devices = []
+
+
+def chain(prefix, top, bottom, units, body, why, unit_w=UNIT_W):
+    nets = [top] + [f"{prefix.lower()}_{k}" for k in range(1, units)] + [bottom]
+    return [rppd(f"R{prefix}{k}", nets[k], nets[k + 1], unit_w, UNIT_L, body=body, why=why)
+            for k in range(units)]
+
 
 # bias from IB
 # One PMOS finger carries IB/6, so every PMOS source below is a finger count.
 devices += [
     pmos("MPB", "IB", "IB", "AVDD", "AVDD", "12u", "4u", ng=6, why="W/L 12/4, 6 fingers: IB diode"),
-    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", "8u", "4u", ng=4,
-         why="4 fingers: signal tail 2/3 IB"),
-    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", "8u", "4u", ng=4,
-         why="4 fingers: loop tail 2/3 IB"),
+    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", "8u", "4u", ng=4, why="4 fingers: signal tail 2/3 IB"),
+    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", "8u", "4u", ng=4, why="4 fingers: loop tail 2/3 IB"),
     pmos("MPSN", "float_n", "IB", "AVDD", "AVDD", "6u", "4u", ng=3, why="3 fingers: IB/2 into the VBN stack"),
-    pmos("MPSF", "gate_p", "IB", "AVDD", "AVDD", "12u", "4u", ng=6, why="6 fingers: IB into the floating pair"),
+    pmos("MPSL", "quiet_n", "IB", "AVDD", "AVDD", "6u", "4u", ng=3, why="3 fingers: IB/2 into MNBL"),
     pmos("MPSC", "cascode_n", "IB", "AVDD", "AVDD", "2u", "4u", ng=1, why="1 finger: IB/6 NMOS cascode bias"),
 ]
 
 # class AB stacks
 # The stacks copy one output device and one floating device each, so the
-# output branches idle at 8 times the stack current (4 IB).
+# output branches idle at 8 times the stack current (4 IB). MPB1 carries the
+# degeneration of one MPO finger.
 devices += [
-    nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "4u", "2u", why="W/L 4/2: copy of MNF"),
-    nmos("MNB1", "stack_n", "stack_n", "AVSS", "AVSS", "12u", "8u", ng=2, why="W/L of MNO / 8, L 8 for MNSF"),
+    nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "4u", "2u", why="W/L 4/2: twice MNF"),
+    nmos("MNB1", "stack_n", "stack_n", "AVSS", "AVSS", "12u", "8u", ng=2, why="W/L of MNO / 8"),
     nmos("MNSP", "float_p", "stack_n", "AVSS", "AVSS", "12u", "8u", ng=2, why="IB/2 out of the VBP stack"),
-    pmos("MPB2", "float_p", "float_p", "stack_p", "AVDD", "8u", "2u", ng=2, why="W/L 8/2: copy of MPF"),
-    pmos("MPB1", "stack_p", "stack_p", "AVDD", "AVDD", "2u", "2u", why="one finger of MPO: 8 x IB/2 idle"),
-    nmos("MNSF", "n", "stack_n", "AVSS", "AVSS", "24u", "8u", ng=4, why="IB out of the floating pair, L 8: gain at n"),
     nmos("MNSC", "cascode_p", "stack_n", "AVSS", "AVSS", "4u", "8u", why="IB/6 PMOS cascode bias"),
+    pmos("MPB2", "float_p", "float_p", "stack_p", "AVDD", "8u", "2u", ng=2, why="W/L 8/2: twice MPF"),
+    pmos("MPB1", "stack_p", "stack_p", "stack_p_foot", "AVDD", "2u", "2u", why="one finger of MPO"),
+]
+devices += chain("BP", "AVDD", "stack_p_foot", OUTPUT_UNITS, "AVDD", "as one finger of MPO")
+
+# floating pair current
+# MNSF and MPSF both copy the long diode MNBL, so its noise and that of MPSL and
+# MPB reach n from both sides and cancel there. Only the four long devices add noise.
+devices += [
+    nmos("MNBL", "quiet_n", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="W/L 8/40: low gm"),
+    nmos("MNSF", "n", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="IB/2 out of n, L 40: flicker"),
+    nmos("MNQ", "quiet_p", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="IB/2 into MPBQ"),
+    pmos("MPBQ", "quiet_p", "quiet_p", "AVDD", "AVDD", "4u", "8u", ng=2, why="W/L 4/8: diode of MPSF"),
+    pmos("MPSF", "gate_p", "quiet_p", "AVDD", "AVDD", "4u", "8u", ng=2, why="IB/2 into gate_p: flicker"),
 ]
 
 # cascode gates
@@ -57,32 +76,33 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
         source = f"source_{gate.lower()}"
         devices.append(pmos(f"MP{gate}", drain, gate, source, tail, "20u", "2u", ng=2,
                             why="W/L 20/2: offset, pairs matched"))
-        chain = [source] + [f"{source}_{k}" for k in range(1, DEGENERATION_UNITS)] + [tail]
-        for k in range(DEGENERATION_UNITS):
-            devices.append(rppd(f"RS{gate}{k}", chain[k], chain[k + 1], UNIT_W, UNIT_L, body=tail,
-                                why="50k unit: pair linear over 0.65 V"))
+        devices += chain(f"S{gate}", source, tail, DEGENERATION_UNITS, tail, "50k unit: pair linear over 0.65 V")
 
 # mirror load
-devices += [
-    nmos("MNLP", "p", "p", "AVSS", "AVSS", "8u", "4u", ng=2, why="MNO density, so n idles at p"),
-    nmos("MNLN", "n", "p", "AVSS", "AVSS", "8u", "4u", ng=2, why="MNO density, so n idles at p"),
-]
+# 150 kOhm under each side cuts the mirror's flicker at n about fivefold. The
+# bypass keeps the mirror pole of the X loop where the bare devices put it.
+for side, drain in (("P", "p"), ("N", "n")):
+    foot = f"mirror_{side.lower()}"
+    devices.append(nmos(f"MNL{side}", drain, "p", foot, "AVSS", "8u", "4u", ng=2, why="W/L 8/4"))
+    devices += chain(f"M{side}", foot, "AVSS", MIRROR_UNITS, "AVSS", "mirror degeneration")
+    devices.append(cmim(f"CM{side}", foot, "AVSS", "40u", "40u", why="2.4 pF bypass"))
 
 # floating class AB pair between the output gates
 devices += [
-    pmos("MPF", "n", "float_p", "gate_p", "AVDD", "8u", "2u", ng=2, why="W/L 8/2: floating PMOS"),
-    nmos("MNF", "gate_p", "float_n", "n", "AVSS", "4u", "2u", why="W/L 4/2: floating NMOS"),
+    pmos("MPF", "n", "float_p", "gate_p", "AVDD", "4u", "2u", why="W/L 4/2: floating PMOS"),
+    nmos("MNF", "gate_p", "float_n", "n", "AVSS", "2u", "2u", why="W/L 2/2: floating NMOS"),
 ]
 
 # X and Z branches, identical
 for out in ("X", "Z"):
-    top, bottom = f"{out.lower()}_top", f"{out.lower()}_bottom"
+    top, bottom, foot = f"{out.lower()}_top", f"{out.lower()}_bottom", f"{out.lower()}_foot"
     devices += [
-        pmos(f"MPO{out}", top, "gate_p", "AVDD", "AVDD", "16u", "2u", ng=8, why="W/L 16/2: 4 IB source"),
+        pmos(f"MPO{out}", top, "gate_p", foot, "AVDD", "16u", "2u", ng=8, why="W/L 16/2: 4 IB source"),
         pmos(f"MPC{out}", out, "cascode_p", top, "AVDD", "16u", "1u", ng=8, why="cascode: alpha = 1"),
         nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "24u", "1u", ng=8, why="cascode: alpha = 1"),
         nmos(f"MNO{out}", bottom, "n", "AVSS", "AVSS", "48u", "4u", ng=8, why="W/L 48/4: floor near 0.3 V, gate cap sets the X loop pole"),
     ]
+    devices += chain(f"O{out}", "AVDD", foot, OUTPUT_UNITS, "AVDD", "8 units wide: MPO flicker", unit_w="8u")
 
 # wire loads
 for net, farad in (("n", "10f"), ("p", "10f"), ("gate_p", "10f"), ("X", "20f"),

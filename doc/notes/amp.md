@@ -19,3 +19,18 @@ At VA = 0.85 V the loop pair's tail sits near 1.48 V, so the pair ran out of Vsd
 gain and the regenerative Y1 loop jumped VA to 0.63 V at +23 mV. The drivers now have 2 kOhm and
 the mirror one 27 kOhm unit, so p idles at 1.05 V. The DC sweep is linear from -30 to +30 mV and
 retraces in both directions, at the cost of 0.7 uV more noise.
+
+## Noise cut and the X loop
+The amplifier read 4.7 uV, mostly flicker of the input pairs and of the NMOS drivers. We made the
+pairs 1800/5 (9000 um2) and doubled the tails to 12 uA, lengthened the drivers, sources and mirror,
+and widened the rppd degeneration, whose flicker was twice its thermal noise. Drivers of 10,000 um2
+settled the 10 mV step only to 3 % in 10 us, and 400/16 reached 0.71 % at tt but 2.7 % at fast_hot,
+because the drivers' gate capacitance on n slows the X loop and the Y1 loop stretches that lag 11
+times. The drivers are now 300/13, which settles to 0.37 % at tt and 0.66 % at fast_hot. The three
+cascode and replica bias copies run at IB/4 to pay for the tails, and the amplifier reads 2.44 uV
+at 166 uA.
+
+## Mirror headroom with 12 uA tails
+Doubling the tails put 12 uA through each 27 kOhm mirror degeneration, and p rose to 1.38 V, which
+left the loop pair 0.13 V of Vsd at VA = 0.85 V. The mirror is now 96/24 with 13.5 kOhm, so p idles
+at 1.05 V and the DC sweep keeps a gain slope within 0.4 % over ±25 mV.

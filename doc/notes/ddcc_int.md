@@ -21,3 +21,24 @@ With the rppd body on AVSS the X falling edge after a 0.7 V DAC step was 15 ns l
 edge. The signal pair common mode moves with the DAC, and the substrate capacitance of the 300 kOhm
 source chains charges through them differently in the two directions. The units now sit in the pair
 N-well (body on the tail), which brings the skew to 2.5 ns at Y3 = VCM.
+
+## Flicker of the class AB bias at n
+int1 gave 31 uV rms at the bridge in the noise bench, mostly flicker from the sources that feed
+node n. Every current there is divided by the degenerated pair transconductance (about 3 uS). The
+floating pair current (now IB/2) comes from one long NMOS diode, MNBL. MNSF copies it out of n and
+MPSF copies it through MNQ and MPBQ into gate_p, so the noise of the reference appears on both sides
+and cancels. The VBN stack no longer feeds n, because it only sets the quiescent current.
+
+## Flicker of the mirror load
+MNLP and MNLN gave 11.5 uV each. A larger mirror would move its pole, which lies inside the X loop.
+Instead each side has 150 kOhm to AVSS, bypassed by 2.4 pF, which brings them to 2.2 uV. The mirror
+output impedance is now high enough that n no longer has to idle at p (0.71 V against 1.10 V).
+
+## Flicker of the PMOS output devices
+MPOX and MPOZ gave 9.3 uV each. A 19 kOhm source resistor on each (three 8 um wide units, and the
+same units under MPB1) brings them to 2.5 uV. Five units cut them to 0.9 uV, but the integrator
+loss then changed sign and the bench's Z search settled at 1.4 to 2.5 V, so we kept three.
+
+## Long stack fingers and the operating point
+With L = 40 um on the MPSF side as well, the integrators bench lost its operating point (timestep too
+small) or left Z far from VCM. The PMOS side of the floating source uses L = 8 um.
