@@ -21,5 +21,6 @@ let idd_ma = -(iavdd + idvdd) * 1e3
 let iavdd_ma = -iavdd * 1e3
 let idvdd_ma = -idvdd * 1e3
 print idd_ma iavdd_ma idvdd_ma
+rusage all
 .endc
 .end

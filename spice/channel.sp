@@ -3,4 +3,13 @@
 xbias IBIAS ib_amp ib_int1 ib_int2 AVDD AVSS bias
 xamp INP INN va VCM ib_amp AVDD AVSS amplifier
 xmod va VCM REFP REFN ib_int1 ib_int2 CLK DOUT AVDD AVSS DVDD modulator
+
+* supply decoupling, 20 pF on AVDD and 5 pF on DVDD
+* The comparator's edges draw their charge from here rather than through the supply's
+* bond wire, so the supply nodes stay quiet while it regenerates.
+xdecap_a0 AVDD AVSS cap_cmim w=58u l=58u
+xdecap_a1 AVDD AVSS cap_cmim w=58u l=58u
+xdecap_a2 AVDD AVSS cap_cmim w=58u l=58u
+xdecap_a3 AVDD AVSS cap_cmim w=58u l=58u
+xdecap_d0 DVDD AVSS cap_cmim w=58u l=58u
 .ends channel
