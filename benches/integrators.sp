@@ -12,8 +12,8 @@ rcm cm_src vcm 50
 ccm vcm 0 100n
 vdac dac_src 0 1.1
 iib1 ib1 0 3u
-iib2 ib2 0 1u
-iib3 ib3 0 1u
+iib2 ib2 0 3u
+iib3 ib3 0 3u
 
 * int1, loaded by the input of an int2
 vin1 in1_src 0 dc {vin1} ac 1
@@ -25,7 +25,7 @@ rdac3 dac_src dac3 10k
 xload out1 dac3 out3 vcm ib3 avdd 0 integrator2
 cload3 out3 0 20f
 * The load integrator has no operating point of its own, so its output is held near VCM.
-rhold3 out3 vcm 10k
+rhold3 out3 vcm 1
 
 * int2, loaded by the comparator input
 vin2 in2_src 0 dc {vin2} ac 1
@@ -37,11 +37,14 @@ cload2 out2 0 20f
 
 * output hold for the input search
 * Each output is held at VCM through rforce, and the input that makes the held current zero
-* is found by two secant steps. The hold is then opened, so op and ac see the free integrator.
+* is found by two secant steps. The hold carries 1e15 H, so the operating point stays the held
+* one (a released lossless integrator has other DC solutions on the rails) while AC sees it open.
 vforce1 force1 0 1.1
-rforce1 out1 force1 {rforce}
+rforce1 out1 hold1 {rforce}
+lforce1 hold1 force1 1e15
 vforce2 force2 0 1.1
-rforce2 out2 force2 {rforce}
+rforce2 out2 hold2 {rforce}
+lforce2 hold2 force2 1e15
 
 .control
 set num_threads=1
@@ -73,8 +76,7 @@ foreach round 1 2
   set delta = 0.001
 end
 
-* free integrators at the found levels
-alterparam rforce = 1e15
+* integrators at the found levels, open to AC
 alterparam vin1 = $level1
 alterparam vin2 = $level2
 reset

@@ -5,6 +5,12 @@
 xint1 IN y2a x1 VCM IB1 AVDD AVSS integrator1
 xint2 x1 y2b x2 VCM IB2 AVDD AVSS integrator2
 
+* start-up hold
+* Both Z nodes are held at VCM until VCM is up and the amplifier has had time to start, so the
+* integrators cannot wind up while the supply and references ramp. The loop then starts from
+* x1 = x2 = VCM.
+xpor VCM x1 x2 AVDD AVSS por
+
 * quantiser and feedback
 * D = 1 puts REFP on int1 and the 5/8 tap on int2, which pulls x2 back down
 xcmp x2 VCM CLK d db DOUT AVDD AVSS DVDD comparator
