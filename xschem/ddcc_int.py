@@ -11,7 +11,8 @@ pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout")
 UNIT_W, UNIT_L = "1u", "192u"
 DEGENERATION_UNITS = 6
 MIRROR_UNITS = 3
-OUTPUT_UNITS = 3
+OUTPUT_UNITS = 1
+QUIET_UNITS = 4
 
 devices = []
 
@@ -39,13 +40,16 @@ devices += [
 # degeneration of one MPO finger.
 devices += [
     nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "4u", "2u", why="W/L 4/2: twice MNF"),
-    nmos("MNB1", "stack_n", "stack_n", "AVSS", "AVSS", "12u", "8u", ng=2, why="W/L of MNO / 8"),
-    nmos("MNSP", "float_p", "stack_n", "AVSS", "AVSS", "12u", "8u", ng=2, why="IB/2 out of the VBP stack"),
-    nmos("MNSC", "cascode_p", "stack_n", "AVSS", "AVSS", "4u", "8u", why="IB/6 PMOS cascode bias"),
+    nmos("MNB1", "stack_n", "stack_n", "stack_n_foot", "AVSS", "14u", "8u", ng=2, why="W 14: sets the 4 IB idle"),
+    nmos("MNSP", "float_p", "stack_n", "float_p_foot", "AVSS", "12u", "8u", ng=2, why="IB/2 out of the VBP stack"),
+    nmos("MNSC", "cascode_p", "stack_n", "cascode_p_sink", "AVSS", "4u", "8u", why="IB/6 PMOS cascode bias"),
     pmos("MPB2", "float_p", "float_p", "stack_p", "AVDD", "8u", "2u", ng=2, why="W/L 8/2: twice MPF"),
     pmos("MPB1", "stack_p", "stack_p", "stack_p_foot", "AVDD", "2u", "2u", why="one finger of MPO"),
 ]
 devices += chain("BP", "AVDD", "stack_p_foot", OUTPUT_UNITS, "AVDD", "as one finger of MPO")
+devices += chain("BN", "stack_n_foot", "AVSS", 1, "AVSS", "as one finger of MNO")
+devices += chain("SP", "float_p_foot", "AVSS", 1, "AVSS", "as MNB1")
+devices += chain("SC", "cascode_p_sink", "AVSS", 3, "AVSS", "as MNB1 at a third of its current")
 
 # floating pair current
 # MNSF and MPSF both copy the long diode MNBL, so its noise and that of MPSL and
@@ -54,17 +58,20 @@ devices += [
     nmos("MNBL", "quiet_n", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="W/L 8/40: low gm"),
     nmos("MNSF", "n", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="IB/2 out of n, L 40: flicker"),
     nmos("MNQ", "quiet_p", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="IB/2 into MPBQ"),
-    pmos("MPBQ", "quiet_p", "quiet_p", "AVDD", "AVDD", "4u", "8u", ng=2, why="W/L 4/8: diode of MPSF"),
-    pmos("MPSF", "gate_p", "quiet_p", "AVDD", "AVDD", "4u", "8u", ng=2, why="IB/2 into gate_p: flicker"),
+    pmos("MPBQ", "quiet_p", "quiet_p", "quiet_p_foot", "AVDD", "4u", "8u", ng=2, why="W/L 4/8: diode of MPSF"),
+    pmos("MPSF", "gate_p", "quiet_p", "gate_p_foot", "AVDD", "4u", "8u", ng=2, why="IB/2 into gate_p: flicker"),
 ]
+devices += chain("QB", "AVDD", "quiet_p_foot", QUIET_UNITS, "AVDD", "200k: MPBQ flicker")
+devices += chain("QF", "AVDD", "gate_p_foot", QUIET_UNITS, "AVDD", "200k: MPSF flicker")
 
 # cascode gates
-# The lower device of each stack runs in triode and sets the driver's Vds.
+# The lower device of each stack runs in triode and sets the driver's Vds. Both are
+# long enough to cover the drop on the degeneration under MNO and MPO too.
 devices += [
     nmos("MNC1", "cascode_n", "cascode_n", "cascode_n_foot", "AVSS", "1u", "1u", why="copy of MNC density"),
-    nmos("MNC2", "cascode_n_foot", "cascode_n", "AVSS", "AVSS", "0.5u", "8u", why="triode: sets Vds of MNO"),
+    nmos("MNC2", "cascode_n_foot", "cascode_n", "AVSS", "AVSS", "0.5u", "12u", why="triode: sets Vds of MNO"),
     pmos("MPC1", "cascode_p", "cascode_p", "cascode_p_foot", "AVDD", "0.7u", "1u", why="copy of MPC density"),
-    pmos("MPC2", "cascode_p_foot", "cascode_p", "AVDD", "AVDD", "0.5u", "8u", why="triode: sets Vsd of MPO"),
+    pmos("MPC2", "cascode_p_foot", "cascode_p", "AVDD", "AVDD", "0.5u", "16u", why="triode: sets Vsd of MPO"),
 ]
 
 # input pairs
@@ -83,7 +90,7 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
 # bypass keeps the mirror pole of the X loop where the bare devices put it.
 for side, drain in (("P", "p"), ("N", "n")):
     foot = f"mirror_{side.lower()}"
-    devices.append(nmos(f"MNL{side}", drain, "p", foot, "AVSS", "8u", "4u", ng=2, why="W/L 8/4"))
+    devices.append(nmos(f"MNL{side}", drain, "p", foot, "AVSS", "8u", "2u", ng=2, why="W/L 8/2: p pole above the X loop"))
     devices += chain(f"M{side}", foot, "AVSS", MIRROR_UNITS, "AVSS", "mirror degeneration")
     devices.append(cmim(f"CM{side}", foot, "AVSS", "40u", "40u", why="2.4 pF bypass"))
 
@@ -100,9 +107,10 @@ for out in ("X", "Z"):
         pmos(f"MPO{out}", top, "gate_p", foot, "AVDD", "16u", "2u", ng=8, why="W/L 16/2: 4 IB source"),
         pmos(f"MPC{out}", out, "cascode_p", top, "AVDD", "16u", "1u", ng=8, why="cascode: alpha = 1"),
         nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "24u", "1u", ng=8, why="cascode: alpha = 1"),
-        nmos(f"MNO{out}", bottom, "n", "AVSS", "AVSS", "48u", "4u", ng=8, why="W/L 48/4: floor near 0.3 V, gate cap sets the X loop pole"),
+        nmos(f"MNO{out}", bottom, "n", f"{out.lower()}_sink", "AVSS", "30u", "2.5u", ng=8, why="W/L 30/2.5: gate cap sets the X loop pole"),
     ]
     devices += chain(f"O{out}", "AVDD", foot, OUTPUT_UNITS, "AVDD", "8 units wide: MPO flicker", unit_w="8u")
+    devices += chain(f"N{out}", f"{out.lower()}_sink", "AVSS", 1, "AVSS", "6 kOhm: MNO flicker", unit_w="8u")
 
 # wire loads
 for net, farad in (("n", "10f"), ("p", "10f"), ("gate_p", "10f"), ("X", "20f"),

@@ -36,9 +36,22 @@ output impedance is now high enough that n no longer has to idle at p (0.71 V ag
 
 ## Flicker of the PMOS output devices
 MPOX and MPOZ gave 9.3 uV each. A 19 kOhm source resistor on each (three 8 um wide units, and the
-same units under MPB1) brings them to 2.5 uV. Five units cut them to 0.9 uV, but the integrator
-loss then changed sign and the bench's Z search settled at 1.4 to 2.5 V, so we kept three.
+same units under MPB1) brought them to 2.5 uV. Five units cut them to 0.9 uV, but the integrator
+loss then changed sign and the bench's Z search settled at 1.4 to 2.5 V. The settling fix below
+went back to one unit (6 kOhm, 5.6 uV each).
 
 ## Long stack fingers and the operating point
 With L = 40 um on the MPSF side as well, the integrators bench lost its operating point (timestep too
 small) or left Z far from VCM. The PMOS side of the floating source uses L = 8 um.
+
+## Slow X settling after the noise changes
+With the noise changes int1's X was still 60 to 150 mV off 98 ns after a DAC edge (Y2 square wave
+through 2 kOhm, Y3 at VCM and VCM +- 0.2 V), and int2 rang at about 13 MHz with 40 mV left. Three
+causes showed up. The 19 kOhm under MPO dropped 0.22 V that the PMOS cascode bias did not know about,
+so MPO sat in triode and X rose slowly. The large MNO gates (1 pF at n) set a slow X loop. The mirror
+pole at p was the second pole that made int2 ring. MPC2 and MNC2 are now longer (16 and 12 um) so both
+drivers saturate, MNO is 30/2.5 with 6 kOhm under it (and scaled resistors under MNB1, MNSP and MNSC),
+MPO keeps one unit, and the mirror is 8/2. MPBQ and MPSF got 200 kOhm each to pay back the noise.
+Both integrators now track within 26 mV from 98 ns at tt, slow_cold and fast_hot, int1 noise is
+11.3 uV at the bridge (was 11.8) and the cell draws 36.7 uA (was 38.6). MNB1 went to W 14 um to
+bring the idle current back down.
