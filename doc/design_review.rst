@@ -63,8 +63,10 @@ sign-off pending list.
        turns the transition density into distortion. The signal pair's common mode also flips with
        the DAC.
      - blocks sndr
-     - ddcc_int has a class AB X and Z stage and degenerated pairs. The DAC-transition bench that
-       gives the model its charge per transition and k comes with the model.
+     - ddcc_int has a class AB X and Z stage and degenerated pairs. Its X reaches 50 % of a 0.7 V
+       Y2 step in 26.0 ns falling and 26.3 ns rising at tt (a block bench, schematic). The
+       DAC-transition bench that gives the model its charge per transition and k comes with the
+       model.
      - DAC-transition bench (not built yet)
    * - R8
      - The common mode applied in the bridge's return moves the pins by half of it, so CMRR read
@@ -96,11 +98,14 @@ sign-off pending list.
      - blocks startup
      - The ramp runs at +20 mV, and the channel counts as settled only once VA - VCM also stays
        within 50 mV of +200 mV.
-     - startup bench, kitad.post startup tests
+     - startup bench, the kitad.post startup tests, and the planted fault that leaves the
+       amplifier's bias pin on a mistyped net (its X still tracks within 21 mV, and only the VA
+       condition catches it)
    * - S3
      - The comparator's bitstream swings to AVDD and would put 3.6 V on the 1.2 V decimator's
        thin-oxide gates.
      - blocks the decimator
-     - The comparator drives DOUT through a DVDD down-shifter with hv input devices. The channel's
-       CLK stays at AVDD level and is not shared with the decimator.
-     - channel bench reads DOUT at DVDD level
+     - DOUT leaves the comparator through an inverter on DVDD whose input devices are hv, so no
+       thin-oxide gate sees AVDD. The decimator is to sample DOUT on the falling CLK edge, half a
+       period after the decision, and to take CLK through the same kind of down-shifter.
+     - channel bench reads DOUT at DVDD level; the decimator's clock stands in the pending list
