@@ -2,7 +2,10 @@
 .subckt channel AVDD AVSS DVDD INP INN VCM REFP REFN IBIAS CLK DOUT
 xbias IBIAS ib_amp ib_int1 ib_int2 AVDD AVSS bias
 xamp INP INN va VCM ib_amp AVDD AVSS amplifier
-xmod va VCM REFP REFN ib_int1 ib_int2 CLK DOUT AVDD AVSS DVDD modulator
+* clock input filter, 1 kOhm and 0.5 pF
+xrclk CLK clk_in AVSS rppd w=1u l=3.9u b=0
+xcclk clk_in AVSS cap_cmim w=18u l=18u
+xmod va VCM REFP REFN ib_int1 ib_int2 clk_in DOUT AVDD AVSS DVDD modulator
 
 * supply decoupling, 20 pF on AVDD and 5 pF on DVDD
 * The comparator's edges draw their charge from here rather than through the supply's

@@ -11,3 +11,22 @@ settles in about 300 ns. int1 on 3 uA settled within 13 mV. We now bias int2 lik
 The first -20 mV run stopped at 222 us with 'timestep too small' on avdd. The comparator's
 edges drew their charge through the bench's 1 Ohm alone. The channel now carries 20 pF of cap_cmim
 decoupling on AVDD and 5 pF on DVDD, as the chip would.
+
+## Timestep failures at the clock edge
+Channel and startup runs stopped now and then with 'timestep too small', always 1 to 2 ns into a
+rising CLK edge, with ngspice naming avdd or the thermal node of an rppd unit. The same run passed
+or failed with small changes of trtol (7, 10, 12, 15), and itl4 = 50 changed nothing. A dump of
+one failure showed the last accepted point 1.5 ns into the bench's 5 ns ramp, with the comparator's
+clock inverter just starting to switch, so the corner of the ramp reached that inverter's gate
+unfiltered through the bench's 50 Ohm. The channel now takes CLK through 1 kOhm of rppd and 0.5 pF
+of cap_cmim, as an input pin's protection would, which rounds the corner by 0.5 ns. Four runs that
+had stopped at 26, 137, 152 and 171 us then ran through, and so did a fifth short case. Raising
+chgtol to 1e-12 had also cured the stops, but it let a startup run at tt end with int2's X and Z
+both at 3.23 V from 72 us on, so we kept the default charge tolerance.
+
+## int2 at the rail
+That startup run shows that the lossless integrator can sit with X and Z both at the upper rail,
+where the X current through R1 equals the Z current through R2. int2 did not leave that state in
+18 us although int1 kept driving x1. It appeared only with the relaxed charge tolerance, but a
+state at the rail that the loop cannot leave is a hazard of the circuit, so it stands in the
+pending list until a bench shows that int2 leaves it.
