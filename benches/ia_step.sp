@@ -30,7 +30,7 @@ ccm VCM 0 100n
 * The loading int1 has no operating point of its own, so its Z is held near VCM.
 xamp INP INN VA VCM IB AVDD 0 amplifier
 xint1 VA VCM z1 VCM ib_int1 AVDD 0 integrator1
-rhold z1 VCM 10k
+rhold z1 VCM 1
 
 .control
 set num_threads=1

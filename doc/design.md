@@ -33,6 +33,9 @@ no thin-oxide gate and no well tied to AVDD sees the 3.3 V swing. The DAC puts R
 int1's Y2 through transmission gates, and the 5/8 or 3/8 tap of an 8 x 25 kOhm ladder on int2's
 Y2. The NMOS of each gate carries REFN alone, so it is sized for equal settling both ways.
 
+CLK enters the channel through 1 kOhm and 0.5 pF, as an input pin's protection would, and the
+comparator sees it about 0.5 ns later.
+
 The bias block mirrors IBIAS into cascoded NMOS sinks of 6, 3 and 3 uA, with its cascode gate
 taken from IBIAS itself.
 
@@ -55,3 +58,4 @@ integrators is below 1e-8 of R2's conductance at fast_hot.
 | supply decoupling | none | 20 pF on AVDD, 5 pF on DVDD (cap_cmim) | the comparator's edges drew their charge through the supply's 1 Ohm |
 | start-up hold | none | por cell on x1 and x2 | windup during the reference ramp held settle_us at 73 us |
 | DOUT | AVDD level | DVDD level | the decimator is 1.2 V logic |
+| CLK input | straight to the comparator | 1 kOhm of rppd and 0.5 pF of cap_cmim | the unfiltered corner of the bench's clock ramp stopped transient runs at the comparator's clock inverter |

@@ -30,3 +30,10 @@ where the X current through R1 equals the Z current through R2. int2 did not lea
 18 us although int1 kept driving x1. It appeared only with the relaxed charge tolerance, but a
 state at the rail that the loop cannot leave is a hazard of the circuit, so it stands in the
 pending list until a bench shows that int2 leaves it.
+
+## Loading integrator in the amplifier benches
+At slow_cold the ia_step bench's operating point failed, ngspice fell back to a transient
+operating point, and the run started with VA at 0.94 V. The step then read 0.26 V and
+settle_err_pct 4.4 %. The int1 that loads the amplifier had its Z held at VCM through 10 kOhm,
+which left it nearly lossless and hard to solve. It is now held through 1 Ohm, as in the
+integrators bench, in both ia_step and cmrr, and the operating point converges at every corner.
