@@ -17,43 +17,45 @@ def chain(prefix, top, bottom, units, w, l, why):
 devices = []
 
 # bias from IB
-# Every PMOS on the IB gate carries IB; the NMOS copies of cascode_n carry IB too.
+# MPBN carries IB/4 into the NMOS cascode diode, whose copies sink IB/8 from the PMOS
+# cascode diode and IB from the source replica.
 devices += [
     pmos("MPB", "IB", "IB", "AVDD", "AVDD", "9u", "8u", why="W/L 9/8: IB diode, tail density"),
     pmos("MPBN", "cascode_n", "IB", "AVDD", "AVDD", "2.25u", "8u", why="IB/4 into the NMOS cascode diode"),
     nmos("MNBC", "cascode_n", "cascode_n", "AVSS", "AVSS", "1.4u", "40u",
          why="W/L 1.4/40: cascode_n near 1.57 V, driver Vds 0.53 V"),
-    nmos("MNBP", "cascode_p", "cascode_n", "AVSS", "AVSS", "1.4u", "40u", why="IB/4 out of the PMOS cascode diode"),
-    pmos("MPBC", "cascode_p", "cascode_p", "AVDD", "AVDD", "1u", "40u",
-         why="W/L 1/40: cascode_p near 0.55 V, source Vsd 0.6 V"),
-    nmos("MNBG", "gate_p", "cascode_n", "AVSS", "AVSS", "1.4u", "40u", why="IB/4 out of the source replica"),
-    pmos("MPBG", "gate_p", "gate_p", "gate_p_source", "AVDD", "9.2u", "16u",
-         why="replica of MPO at IB/4, 65/1.5 smaller"),
+    nmos("MNBP", "cascode_p", "cascode_n", "AVSS", "AVSS", "1.4u", "80u", why="L 80: IB/8 out of the PMOS cascode diode"),
+    pmos("MPBC", "cascode_p", "cascode_p", "AVDD", "AVDD", "1u", "80u",
+         why="W/L 1/80: cascode_p near 0.5 V, source Vsd 0.6 V"),
+    nmos("MNBG", "gate_p", "cascode_n", "AVSS", "AVSS", "5.6u", "40u", ng=4, why="4 copies of MNBC: IB out of the replica"),
+    pmos("MPBG", "gate_p", "gate_p", "gate_p_source", "AVDD", "18.4u", "16u", ng=2,
+         why="MPO at IB, twice its density"),
 ]
-# The cascode and replica copies run at IB/4 to save supply current.
-# The replica resistor is 65/1.5 times the source degeneration, so the sources copy IB/4 by 65/1.5.
-# Its noise is common to X and Z and cancels at Z, so it may be narrow.
-devices += chain("BG", "AVDD", "gate_p_source", 8, "1u", "240u", why="61k unit: 65/1.5 of RSX")
+# The supply ramp drags the 30 pF of MPO gates up with AVDD, so the replica runs at the
+# full IB to bring gate_p down within a few us. At twice the density of MPO it also lets the
+# sources gain a little current when hot and on low rppd, where the X current peaks highest.
+devices += chain("BG", "AVDD", "gate_p_source", 2, "1u", "192u", why="49k unit: replica drop")
 
 # tails
 devices += [
-    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", "18u", "8u", why="signal tail, 2 IB: pair thermal noise"),
-    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", "18u", "8u", why="loop tail, 2 IB"),
+    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", "16.5u", "8u", why="signal tail, 11 uA: pair thermal noise"),
+    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", "16.5u", "8u", why="loop tail, 11 uA"),
 ]
 
 # input pairs
-# Bulks go to the tail, the common source.
+# Bulks go to the tail, the common source. L 10 lifts tail_loop by the Vsg it adds, which
+# keeps MPY1 out of triode at VA = 0.85 V when fast and hot.
 for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1")):
     for gate, drain in ((left, "p"), (right, "n")):
-        devices.append(pmos(f"MP{gate}", drain, gate, tail, tail, "1800u", "5u", ng=180,
-                            why="W/L 1800/5, 9000 um2: flicker, gm for the X loop"))
+        devices.append(pmos(f"MP{gate}", drain, gate, tail, tail, "1350u", "10u", ng=135,
+                            why="W/L 1350/10, 13500 um2: flicker, Vsg for MPY1"))
 
 # mirror load
 # p must stay 0.3 V under tail_loop at the lowest output (VA 0.85 V), so the
 # degeneration is one unit only.
 devices += [
-    nmos("MNLP", "p", "p", "p_foot", "AVSS", "96u", "24u", ng=16, why="W/L 96/24: flicker, p near 1.1 V"),
-    nmos("MNLN", "n", "p", "n_foot", "AVSS", "96u", "24u", ng=16, why="W/L 96/24: flicker, p near 1.1 V"),
+    nmos("MNLP", "p", "p", "p_foot", "AVSS", "384u", "36u", ng=16, why="W/L 384/36: output resistance at low n"),
+    nmos("MNLN", "n", "p", "n_foot", "AVSS", "384u", "36u", ng=16, why="W/L 384/36: output resistance at low n"),
     rppd("RLP", "p_foot", "AVSS", "2u", "105u", why="13.5k: mirror flicker down"),
     rppd("RLN", "n_foot", "AVSS", "2u", "105u", why="13.5k: mirror flicker down"),
 ]

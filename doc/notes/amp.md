@@ -34,3 +34,22 @@ at 166 uA.
 Doubling the tails put 12 uA through each 27 kOhm mirror degeneration, and p rose to 1.38 V, which
 left the loop pair 0.13 V of Vsd at VA = 0.85 V. The mirror is now 96/24 with 13.5 kOhm, so p idles
 at 1.05 V and the DC sweep keeps a gain slope within 0.4 % over ±25 mV.
+
+## Slow output sources after the supply ramp
+In the start-up bench VA - VCM crept up at about 10 mV/us after the ramp and overshot to 0.25 V near
+43 us, so it was within 50 mV of 0.2 V only from 30 us at tt and 44 us at slow_cold. The MPO gates
+(gate_p, about 30 pF) are dragged up with AVDD during the ramp, and the replica pulled them down with
+IB/4 through 488 kOhm, so the sources stayed below the X and Z current for 30 us and the X loop held
+the drivers off. The replica now runs at the full IB through 98 kOhm, and the PMOS cascode diode
+runs at IB/8. VA - VCM now stays within 50 mV of 0.2 V from 20.5 us at tt, 19.6 us at slow_cold
+and 21.5 us at fast_hot, after a brief overshoot to 0.28 V near 17 us.
+
+## Gain compression at the range edge when fast and hot
+At fast_hot the gain slope fell by 11 % at -25 mV and by 2.5 % at +25 mV. At -25 mV the drivers
+hold n at 1.12 V, while the weak-inversion loop pair puts tail_loop only 0.42 V above VA, so MPY1
+had 0.15 V of Vsd and its output resistance fell from 34 to 1.7 MOhm. At +25 mV the drivers fall to
+11 uA and n to 0.55 V, where the output conductance of MNLN turns the swing of n into an error
+current. We lengthened the pairs to 1350/10, which lifts tail_loop by 80 mV, and widened the mirror
+to 384/36. The replica runs at twice the density of MPO for 2.5 % more class A current when hot, and
+11 uA tails pay for it. The slope now holds within 0.60 % of its value at 0 mV at fast_hot, 0.19 %
+at tt and 0.17 % at slow_cold, and the amplifier reads 2.42 uV at 165.3 uA.
