@@ -89,6 +89,14 @@ against -0.5714, 0 and +0.5714 for a full scale of 35 mV. Of the 11.56 uV of noi
 amplifier alone gives about 2.4 uV, so the row cannot pass until int1's flicker is removed. The
 attempts so far are kept in the design notes on noise.
 
+![Channel at tt, +20 mV](doc/plots/channel_tt_p20.png)
+
+![Start-up at tt](doc/plots/startup_tt.png)
+
+Both plots come from the same CI run and are written by doc/plots/make_plots.py (which needs
+matplotlib). In the start-up plot the integrators are held at VCM until 27 us, and VA shows the
+kick of each DAC edge through int1's input pair, under 50 mV.
+
 In the same run a 320-cycle channel transient took 194 to 211 s of CPU at tt and 210 to 221 s at
 fast_hot, inside the budget of 4 CPU minutes, but 323 to 364 s at slow_cold, which is listed as
 open. The whole CI run took 19 minutes of wall time on 8 cores (49 CPU minutes), of which the
