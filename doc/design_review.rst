@@ -64,7 +64,7 @@ sign-off pending list.
        the DAC.
      - blocks sndr
      - ddcc_int has a class AB X and Z stage and degenerated pairs. Its X reaches 50 % of a 0.7 V
-       Y2 step in 26.0 ns falling and 26.3 ns rising at tt (a block bench, schematic). The
+       Y2 step in 26.0 ns falling and 26.3 ns rising at tt (schematic, from a block bench run outside CI and not kept). The
        DAC-transition bench that gives the model its charge per transition and k comes with the
        model.
      - DAC-transition bench (not built yet)

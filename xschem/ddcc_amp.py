@@ -2,16 +2,10 @@
 """DDCC of the instrumentation amplifier: large PMOS pairs and a degenerated class A X and Z stage."""
 from pathlib import Path
 
-from schematic import nmos, pmos, rppd, wire_load, write
+from schematic import chain, nmos, pmos, rppd, wire_load, write
 
 pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout"),
         ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
-
-
-def chain(prefix, top, bottom, units, w, l, why):
-    """Series rppd units from top to bottom, one instance each."""
-    nets = [top] + [f"{prefix.lower()}_{k}" for k in range(1, units)] + [bottom]
-    return [rppd(f"R{prefix}{k}", nets[k], nets[k + 1], w, l, why=why) for k in range(units)]
 
 
 devices = []

@@ -2,7 +2,7 @@
 """DDCC of the integrators: degenerated PMOS pairs and a class AB X and Z stage."""
 from pathlib import Path
 
-from schematic import cmim, nmos, pmos, rppd, wire_load, write
+from schematic import chain as rppd_chain, cmim, nmos, pmos, wire_load, write
 
 pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout"),
         ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
@@ -18,9 +18,7 @@ devices = []
 
 
 def chain(prefix, top, bottom, units, body, why, unit_w=UNIT_W):
-    nets = [top] + [f"{prefix.lower()}_{k}" for k in range(1, units)] + [bottom]
-    return [rppd(f"R{prefix}{k}", nets[k], nets[k + 1], unit_w, UNIT_L, body=body, why=why)
-            for k in range(units)]
+    return rppd_chain(prefix, top, bottom, units, unit_w, UNIT_L, body=body, why=why)
 
 
 # bias from IB
@@ -109,7 +107,7 @@ for out in ("X", "Z"):
         nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "24u", "1u", ng=8, why="cascode: alpha = 1"),
         nmos(f"MNO{out}", bottom, "n", f"{out.lower()}_sink", "AVSS", "30u", "2.5u", ng=8, why="W/L 30/2.5: gate cap sets the X loop pole"),
     ]
-    devices += chain(f"O{out}", "AVDD", foot, OUTPUT_UNITS, "AVDD", "8 units wide: MPO flicker", unit_w="8u")
+    devices += chain(f"O{out}", "AVDD", foot, OUTPUT_UNITS, "AVDD", "6 kOhm, 8 um wide: MPO flicker", unit_w="8u")
     devices += chain(f"N{out}", f"{out.lower()}_sink", "AVSS", 1, "AVSS", "6 kOhm: MNO flicker", unit_w="8u")
 
 # wire loads

@@ -2,7 +2,7 @@
 """Power-on hold of the integrators: VCM detector, RC delay and Z-to-VCM switches."""
 from pathlib import Path
 
-from schematic import cmim, nmos, pmos, rppd, wire_load, write
+from schematic import chain, cmim, nmos, pmos, wire_load, write
 
 pins = [("VCM", "in"), ("Z1", "inout"), ("Z2", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
 
@@ -23,9 +23,7 @@ devices += [
 # delay
 # Timer is held at AVSS while VCM is low, then charges through 1.5 MOhm into 10 pF.
 devices.append(nmos("MNR", "timer", "sense", "AVSS", "AVSS", "1u", "1u", why="holds timer low while VCM is low"))
-nets = ["AVDD"] + [f"delay_{k}" for k in range(1, DELAY_UNITS)] + ["timer"]
-devices += [rppd(f"RT{k}", nets[k], nets[k + 1], UNIT_W, UNIT_L, why="125k unit: RC near 15 us")
-            for k in range(DELAY_UNITS)]
+devices += chain("T", "AVDD", "timer", DELAY_UNITS, UNIT_W, UNIT_L, why="125k unit: RC near 15 us", net="delay")
 devices += [cmim(f"CT{k}", "timer", "AVSS", "58u", "58u", why="5 pF") for k in range(2)]
 
 # hold logic
@@ -33,11 +31,11 @@ devices += [cmim(f"CT{k}", "timer", "AVSS", "58u", "58u", why="5 pF") for k in r
 # start at every corner. Its NMOS is long, which also keeps the crowbar current small.
 devices += [
     nmos("MNI1", "hold_n", "timer", "AVSS", "AVSS", "0.5u", "8u", why="W/L 0.5/8: weak, threshold near 0.6 AVDD"),
-    pmos("MPI1", "hold_n", "timer", "AVDD", "AVDD", "2u", "1u", why="W/L 2/1"),
-    nmos("MNI2", "rstb", "hold_n", "AVSS", "AVSS", "0.5u", "0.45u"),
-    pmos("MPI2", "rstb", "hold_n", "AVDD", "AVDD", "1u", "0.45u"),
-    nmos("MNI3", "rst", "rstb", "AVSS", "AVSS", "0.5u", "0.45u"),
-    pmos("MPI3", "rst", "rstb", "AVDD", "AVDD", "1u", "0.45u"),
+    pmos("MPI1", "hold_n", "timer", "AVDD", "AVDD", "2u", "1u", why="W/L 2/1: strong against MNI1, sets the high threshold"),
+    nmos("MNI2", "rstb", "hold_n", "AVSS", "AVSS", "0.5u", "0.45u", why="minimum: drives two gates and MPL"),
+    pmos("MPI2", "rstb", "hold_n", "AVDD", "AVDD", "1u", "0.45u", why="twice MNI2 for a centred threshold"),
+    nmos("MNI3", "rst", "rstb", "AVSS", "AVSS", "0.5u", "0.45u", why="minimum: the holds open within ns, no timing here"),
+    pmos("MPI3", "rst", "rstb", "AVDD", "AVDD", "1u", "0.45u", why="twice MNI3, drives the MNH gates"),
 ]
 
 # Z holds

@@ -33,6 +33,13 @@ def rppd(name, p, m, w, l, body="AVSS", why=""):
             spiceprefix="X", b=0, m=1), dict(P=p, M=m), why)
 
 
+def chain(prefix, top, bottom, units, w, l, body="AVSS", why="", net=None):
+    """Equal rppd units in series from top to bottom, one instance each (RPREFIXk)."""
+    inner = net or prefix.lower()
+    nets = [top] + [f"{inner}_{k}" for k in range(1, units)] + [bottom]
+    return [rppd(f"R{prefix}{k}", nets[k], nets[k + 1], w, l, body=body, why=why) for k in range(units)]
+
+
 def cmim(name, top, bottom, w, l, why=""):
     return ("sg13g2_pr/cap_cmim.sym", dict(name=name, model="cap_cmim", w=w, l=l, m=1,
             spiceprefix="X"), dict(c0=top, c1=bottom), why)

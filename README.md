@@ -86,7 +86,8 @@ corners that each row names is given, with its corner.
 At tt the 300-cycle bitstream means are -0.5933, -0.0133 and +0.5667 at -20, 0 and +20 mV,
 against -0.5714, 0 and +0.5714 for a full scale of 35 mV. Of the 11.56 uV of noise, int1 gives
 11.30 uV and the amplifier's four output devices 1.71 uV, which is 2.2 % of the noise power. The
-amplifier alone gives about 2.4 uV, so the row cannot pass until int1's flicker is removed. The
+amplifier's devices together make up the remaining 2.4 uV of that run, so the row cannot pass
+until int1's flicker is removed. The
 attempts so far are kept in the design notes on noise.
 
 ![Channel at tt, +20 mV](doc/plots/channel_tt_p20.png)

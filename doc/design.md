@@ -1,8 +1,10 @@
 # kitad channel design
 
 This page describes the channel as built and where it departs from the plan's first values.
-Figures quoted here come from the schematic at the typical corner unless the text says otherwise,
-and the README's table names the run behind each one.
+Figures quoted here come from the schematic at the typical corner unless the text says otherwise.
+The sign-off figures are in the README's table with the run that made them. The others (por
+leakage, X delays) come from block benches that were run once outside CI and are not kept in the
+project, so they are estimates until a committed bench prints them.
 
 ## Amplifier
 
