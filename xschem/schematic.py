@@ -12,6 +12,7 @@ TERMINALS = {
     "sg13g2_pr/rppd.sym": {"P": (0, -30), "M": (0, 30)},
     "sg13g2_pr/cap_cmim.sym": {"c0": (0, -30), "c1": (0, 30)},
     "sg13g2_pr/cap_cpara.sym": {"c0": (0, -30), "c1": (0, 30)},
+    "sg13g2_pr/dantenna.sym": {"d1": (0, -30), "d0": (0, 30)},
 }
 
 PIN_SYMBOL = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
@@ -43,6 +44,16 @@ def chain(prefix, top, bottom, units, w, l, body="AVSS", why="", net=None):
 def cmim(name, top, bottom, w, l, why=""):
     return ("sg13g2_pr/cap_cmim.sym", dict(name=name, model="cap_cmim", w=w, l=l, m=1,
             spiceprefix="X"), dict(c0=top, c1=bottom), why)
+
+
+def well_junction(name, well, w, l, substrate="AVSS", why=""):
+    """N-well to substrate junction of a well that moves with a signal, as the kit's ddnwpsub.
+
+    The kit has no symbol for ddnwpsub, so the diode symbol is drawn with its cathode on the
+    well and its line is written with the well first, as ddnwpsub (NWell, bn) takes them.
+    """
+    return ("sg13g2_pr/dantenna.sym", dict(name=name, model="ddnwpsub", l=l, w=w, spiceprefix="X",
+            format='"@spiceprefix@name @@d1 @@d0 @model l=@l w=@w"'), dict(d1=well, d0=substrate), why)
 
 
 def wire_load(name, net, farad, ground="AVSS"):
