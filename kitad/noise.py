@@ -53,3 +53,28 @@ def share(values, pattern, total="inoise_total"):
         raise MeasurementError(f"no device matches {pattern}")
     power = sum(value ** 2 for value in chosen)
     return power ** 0.5, power / values[total] ** 2
+
+
+def groups(values, patterns, total="inoise_total"):
+    """rms of each named group of devices, and of the devices that no group takes, as 'rest'.
+
+    patterns is a list of (name, regular expression); a device goes to the first group that
+    matches it. A group that matches nothing fails, and so does a set of device totals whose
+    power does not add up to the total, because either means the names have drifted.
+    """
+    if total not in values:
+        raise MeasurementError(f"no {total} in the noise summary")
+    power = {name: 0.0 for name, _ in patterns}
+    power["rest"] = 0.0
+    members = {name: 0 for name in power}
+    for device, value in device_totals(values, total).items():
+        group = next((name for name, pattern in patterns if re.search(pattern, device)), "rest")
+        power[group] += value ** 2
+        members[group] += 1
+    empty = [name for name, _ in patterns if not members[name]]
+    if empty:
+        raise MeasurementError(f"no device in group {', '.join(empty)}")
+    whole = values[total] ** 2
+    if abs(sum(power.values()) - whole) > 0.01 * whole:
+        raise MeasurementError(f"device totals give {sum(power.values()) ** 0.5:.4g}, not {values[total]:.4g}")
+    return {name: value ** 0.5 for name, value in power.items()}

@@ -199,7 +199,7 @@ def test_post_without_folder_fails(monkeypatch):
 
 def test_noise_share_counts_each_device_once():
     values = noise.read_integrated(CASES / "noise" / "summary.raw")
-    rms, part = noise.share(values, post.AMP_OUTPUT)
+    rms, part = noise.share(values, r"xddcc\.xmpo")
     assert rms == pytest.approx(3.0e-6, rel=1e-9)
     assert part == pytest.approx(0.36, rel=1e-9)
     rms, part = noise.share(values, post.INT1)
@@ -217,3 +217,33 @@ def test_noise_share_without_match_fails():
     values = noise.read_integrated(CASES / "noise" / "summary.raw")
     with pytest.raises(MeasurementError, match="no device"):
         noise.share(values, r"xcmp\.")
+
+
+def test_noise_groups_split_the_total():
+    values = noise.read_integrated(CASES / "noise" / "summary.raw")
+    split = noise.groups(values, [("pairs", r"xmpy3\."), ("output", r"xmpo[xz]\.")])
+    assert split["pairs"] == pytest.approx(3.0e-6, rel=1e-9)
+    assert split["output"] == pytest.approx(3.0e-6, rel=1e-9)
+    assert split["rest"] == pytest.approx(2.6457513e-6, rel=1e-7)
+
+
+def test_noise_group_takes_first_match():
+    values = noise.read_integrated(CASES / "noise" / "summary.raw")
+    split = noise.groups(values, [("pairs", r"xmpy3\."), ("amplifier", r"xamp\.")])
+    assert split["pairs"] == pytest.approx(3.0e-6, rel=1e-9)
+    assert split["amplifier"] == pytest.approx(3.0e-6, rel=1e-9)
+    with pytest.raises(MeasurementError, match="no device in group output"):
+        noise.groups(values, [("amplifier", r"xamp\."), ("output", r"xmpo")])
+
+
+def test_noise_groups_that_do_not_add_up_fail():
+    values = noise.read_integrated(CASES / "noise" / "summary.raw")
+    values["inoise_total"] *= 2
+    with pytest.raises(MeasurementError, match="not"):
+        noise.groups(values, [("pairs", r"xmpy3\.")])
+
+
+def test_noise_script_needs_every_group(tmp_path):
+    (tmp_path / "noise_summary.raw").write_text((CASES / "noise" / "summary.raw").read_text())
+    with pytest.raises(MeasurementError, match="no device in group"):
+        post.noise_summary(tmp_path)
