@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists sim pytest test clean
+.PHONY: all schematics netlists sim pytest test crossings clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -39,6 +39,14 @@ test: netlists pytest
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the corner crossings, once, outside CI
+CROSSING_BENCHES := ia_step integrators dac_edge startup recovery noise
+CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_fast_passives,ff_hot_slow_passives
+crossings: netlists
+	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j 6 --out build/crossings || status=$$?; \
+	$(PYTHON) crossings/record.py build/crossings doc/crossings.md && exit $$status
 
 clean:
 	rm -rf build
