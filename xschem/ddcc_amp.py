@@ -65,12 +65,12 @@ devices += resistor("BP", "AVDD", "stack_p_foot", 1, "4u", "124u", "8k as half o
 devices += [
     nmos("MNBC", "cascode_n", "cascode_n", "AVSS", "AVSS", "0.5u", "10u", why="W/L 0.5/10: cascode_n near 1.35 V"),
     nmos("MNSC", "cascode_p", "quiet_n", "cascode_sink_foot", "AVSS", "100u", "10u", ng=10, why="as MNBL: IB/4 out of MPBC"),
-    pmos("MPBC", "cascode_p", "cascode_p", "AVDD", "AVDD", "0.5u", "10u", why="W/L 0.5/10: cascode_p 1.9 V under AVDD"),
+    pmos("MPBC", "cascode_p", "cascode_p", "AVDD", "AVDD", "0.5u", "10u", why="W/L 0.5/10: cascode_p 2.0 V under AVDD"),
 ]
 devices += resistor("SC", "cascode_sink_foot", "AVSS", 1, "1u", "462u", "as MNBL")
 
 # fold gate
-# A replica of the mirror diode, 50 mV higher, under a replica of MNCG puts m just above p.
+# A replica of the mirror diode, 50 mV higher, under a replica of MNCG puts m 60 mV above p.
 # Then at a low VA the loop pair loses its m side first, which pulls X up, and the
 # Y1 loop cannot latch low.
 devices += [
@@ -86,8 +86,8 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
         devices.append(pmos(f"MP{gate}", drain, gate, tail, tail, "4000u", "10u", ng=400,
                             why="W/L 4000/10, 40000 um2: flicker"))
 devices += [
-    well_junction("DWS", "tail_signal", "316u", "316u", why="signal pair well, 800 fingers of 10/10"),
-    well_junction("DWL", "tail_loop", "316u", "316u", why="loop pair well, 800 fingers of 10/10"),
+    well_junction("DWS", "tail_signal", "316u", "316u", why="signal pair well: 800 fingers of 10/10, 2 um margin"),
+    well_junction("DWL", "tail_loop", "316u", "316u", why="loop pair well: 800 fingers of 10/10, 2 um margin"),
 ]
 
 # mirror load and fold
@@ -96,17 +96,10 @@ devices += [
 devices += [
     nmos("MNLP", "p", "p", "mirror_p", "AVSS", "400u", "10u", ng=40, why="W/L 400/10: flicker"),
     nmos("MNLN", "m", "p", "mirror_n", "AVSS", "400u", "10u", ng=40, why="W/L 400/10: flicker"),
-    nmos("MNCG", "gate_p", "fold_gate", "m", "AVSS", "40u", "2u", ng=4, why="W/L 40/2: m pole above the X loop"),
+    nmos("MNCG", "gate_p", "fold_gate", "m", "AVSS", "40u", "2u", ng=4, why="W/L 40/2: folds m into gate_p"),
 ]
 devices += resistor("LP", "mirror_p", "AVSS", 1, "8u", "370u", "12k: 0.3 V, mirror flicker down")
 devices += resistor("LN", "mirror_n", "AVSS", 1, "8u", "370u", "12k: 0.3 V, mirror flicker down")
-
-# The bypass keeps the mirror pole where the bare devices put it, because a slow p
-# would leave a doublet in the X loop that the Y1 loop stretches 11 times.
-devices += [
-    cmim("CLP", "mirror_p", "AVSS", "80u", "80u", why="9.6 pF bypass"),
-    cmim("CLN", "mirror_n", "AVSS", "80u", "80u", why="9.6 pF bypass"),
-]
 
 # floating class AB pair between the output gates
 devices += [
@@ -130,9 +123,9 @@ for out in ("X", "Z"):
     devices += resistor(f"N{out}", foot, "AVSS", 1, "8u", "93u", "3k: 0.17 V at 55 uA")
 
 # Z load
-# X and Z see the same pair gate capacitance through tail_loop, which would lift the Y1
-# loop gain to 1 at high frequency. Extra capacitance on Z keeps it under 0.91.
-devices.append(cmim("CZ", "Z", "AVSS", "72u", "72u", why="8 pF: Y1 loop under 1"))
+# Without it the 10 mV step overshoots by 24 % at slow_cold and rings for 5 us, because
+# X and Z are coupled through the 80 pF pair gates on tail_loop.
+devices.append(cmim("CZ", "Z", "AVSS", "72u", "72u", why="7.8 pF: damps the Y1 loop"))
 
 # wire loads
 for net, farad in (("n", "10f"), ("p", "10f"), ("m", "10f"), ("gate_p", "10f"), ("X", "20f"),
