@@ -75,7 +75,7 @@ devices += resistor("SC", "cascode_sink_foot", "AVSS", 1, "1u", "462u", "as MNBL
 # Y1 loop cannot latch low.
 devices += [
     nmos("MNCD", "fold_gate", "fold_gate", "fold_replica", "AVSS", "20u", "2u", ng=2, why="MNCG at its density"),
-    nmos("MNLR", "fold_replica", "fold_replica", "fold_replica_foot", "AVSS", "20u", "10u", ng=2, why="MNLP at its density"),
+    nmos("MNRP", "fold_replica", "fold_replica", "fold_replica_foot", "AVSS", "20u", "10u", ng=2, why="MNLP at its density"),
 ]
 devices += resistor("FR", "fold_replica_foot", "AVSS", 2, "1u", "539u", "280k: 0.35 V")
 
