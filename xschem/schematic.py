@@ -47,13 +47,15 @@ def cmim(name, top, bottom, w, l, why=""):
 
 
 def well_junction(name, well, w, l, substrate="AVSS", why=""):
-    """N-well to substrate junction of a well that moves with a signal, as the kit's ddnwpsub.
+    """N-well to substrate junction of a well that moves with a signal, the kit's ddnwpsub.
 
-    The kit has no symbol for ddnwpsub, so the diode symbol is drawn with its cathode on the
-    well and its line is written with the well first, as ddnwpsub (NWell, bn) takes them.
+    The kit has no symbol for it, so the diode symbol is drawn with its cathode on the well.
+    The line is the kit's isolbox (isosub, NWell, bn) with isosub on the well as well: its inner
+    junction is then shorted, and what is left is exactly ddnwpsub, in a device that the
+    sign-off reader knows.
     """
-    return ("sg13g2_pr/dantenna.sym", dict(name=name, model="ddnwpsub", l=l, w=w, spiceprefix="X",
-            format='"@spiceprefix@name @@d1 @@d0 @model l=@l w=@w"'), dict(d1=well, d0=substrate), why)
+    return ("sg13g2_pr/dantenna.sym", dict(name=name, model="isolbox", l=l, w=w, spiceprefix="X",
+            format='"@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"'), dict(d1=well, d0=substrate), why)
 
 
 def wire_load(name, net, farad, ground="AVSS"):

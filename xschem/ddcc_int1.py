@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""DDCC of the first integrator: low-noise pairs, mirror and class AB X and Z stage."""
+from pathlib import Path
+
+from schematic import chain as rppd_chain, cmim, nmos, pmos, well_junction, wire_load, write
+
+pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout"),
+        ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
+
+# resistor units (260 Ohm/sq)
+NARROW_W, NARROW_L = "1u", "192u"   # 50 kOhm
+PAIR_L = "57.6u"                    # 15 kOhm at w 1u
+WIDE_W = "8u"
+
+# one PMOS finger of 2/4 um carries IB/6
+TAIL_FINGERS = 40
+PAIR_UNITS = 2
+OUTPUT_P_UNITS = 3
+QUIET_UNITS = 4
+
+devices = []
+
+
+def chain(prefix, top, bottom, units, body, why, unit_w=NARROW_W, unit_l=NARROW_L):
+    return rppd_chain(prefix, top, bottom, units, unit_w, unit_l, body=body, why=why)
+
+
+def fingers(count, width=2):
+    return f"{count * width}u"
+
+
+# bias from IB
+devices += [
+    pmos("MPB", "IB", "IB", "AVDD", "AVDD", "12u", "4u", ng=6, why="W/L 12/4, 6 fingers: IB diode"),
+    pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", fingers(TAIL_FINGERS), "4u", ng=TAIL_FINGERS,
+         why="40 fingers: signal tail 20/3 IB, pair gm"),
+    pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", fingers(TAIL_FINGERS), "4u", ng=TAIL_FINGERS,
+         why="40 fingers: loop tail 20/3 IB, pair gm"),
+    pmos("MPSN", "float_n", "IB", "AVDD", "AVDD", "6u", "4u", ng=3, why="3 fingers: IB/2 into the VBN stack"),
+    pmos("MPSL", "quiet_n", "IB", "AVDD", "AVDD", "6u", "4u", ng=3, why="3 fingers: IB/2 into MNBL"),
+    pmos("MPSC", "cascode_n", "IB", "AVDD", "AVDD", "2u", "4u", ng=1, why="1 finger: IB/6 NMOS cascode bias"),
+]
+
+# class AB stacks
+# MNB1 and MPB1 are one finger of MNO and MPO over eight times their source
+# resistance, so the output branches idle at 8 times the stack current (4 IB).
+devices += [
+    nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "4u", "2u", why="W/L 4/2: twice MNF"),
+    nmos("MNB1", "stack_n", "stack_n", "stack_n_foot", "AVSS", "12u", "3u", why="one finger of MNO"),
+    nmos("MNSP", "float_p", "stack_n", "float_p_foot", "AVSS", "12u", "3u", why="IB/2 out of the VBP stack"),
+    nmos("MNSC", "cascode_p", "stack_n", "cascode_p_sink", "AVSS", "4u", "3u", why="IB/6 PMOS cascode bias"),
+    pmos("MPB2", "float_p", "float_p", "stack_p", "AVDD", "8u", "2u", ng=2, why="W/L 8/2: twice MPF"),
+    pmos("MPB1", "stack_p", "stack_p", "stack_p_foot", "AVDD", "8u", "2u", why="one finger of MPO"),
+]
+devices += chain("BP", "AVDD", "stack_p_foot", OUTPUT_P_UNITS, "AVDD", "eight times the MPO source",
+                 unit_l="128u")
+devices += chain("BN", "stack_n_foot", "AVSS", 8, "AVSS", "eight units of MNO's source", unit_w=WIDE_W, unit_l="96u")
+devices += chain("SP", "float_p_foot", "AVSS", 8, "AVSS", "as MNB1", unit_w=WIDE_W, unit_l="96u")
+devices += chain("SC", "cascode_p_sink", "AVSS", 24, "AVSS", "as MNB1 at a third of its current",
+                 unit_w=WIDE_W, unit_l="96u")
+
+# floating pair current
+# MNSF and MPSF both copy the long diode MNBL, so its noise and that of MPSL and
+# MPB reach n from both sides and cancel there. Only the four long devices add noise.
+devices += [
+    nmos("MNBL", "quiet_n", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="W/L 8/40: low gm"),
+    nmos("MNSF", "n", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="IB/2 out of n, L 40: flicker"),
+    nmos("MNQ", "quiet_p", "quiet_n", "AVSS", "AVSS", "8u", "40u", ng=2, why="IB/2 into MPBQ"),
+    pmos("MPBQ", "quiet_p", "quiet_p", "quiet_p_foot", "AVDD", "4u", "8u", ng=2, why="W/L 4/8: diode of MPSF"),
+    pmos("MPSF", "gate_p", "quiet_p", "gate_p_foot", "AVDD", "4u", "8u", ng=2, why="IB/2 into gate_p: flicker"),
+]
+devices += chain("QB", "AVDD", "quiet_p_foot", QUIET_UNITS, "AVDD", "200k: MPBQ flicker")
+devices += chain("QF", "AVDD", "gate_p_foot", QUIET_UNITS, "AVDD", "200k: MPSF flicker")
+
+# cascode gates
+devices += [
+    nmos("MNC1", "cascode_n", "cascode_n", "cascode_n_foot", "AVSS", "1u", "1u", why="copy of MNC density"),
+    nmos("MNC2", "cascode_n_foot", "cascode_n", "AVSS", "AVSS", "0.5u", "12u", why="triode: sets Vds of MNO"),
+    pmos("MPC1", "cascode_p", "cascode_p", "cascode_p_foot", "AVDD", "0.7u", "1u", why="copy of MPC density"),
+    pmos("MPC2", "cascode_p_foot", "cascode_p", "AVDD", "AVDD", "0.5u", "16u", why="triode: sets Vsd of MPO"),
+]
+
+# input pairs
+# Bulks and degeneration units sit in each pair's own N-well, tied to the tail.
+for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1")):
+    for gate, drain in ((left, "p"), (right, "n")):
+        source = f"source_{gate.lower()}"
+        devices.append(pmos(f"MP{gate}", drain, gate, source, tail, "400u", "1u", ng=40,
+                            why="W/L 400/1: 400 um2 for flicker, weak inversion for a high Cgs pole"))
+        devices += chain(f"S{gate}", source, tail, PAIR_UNITS, tail,
+                         "15k unit: linear over 0.65 V at 20/3 IB", unit_l=PAIR_L)
+        devices.append(cmim(f"CS{gate}", source, tail, "16u", "16u",
+                            why="0.4 pF: cancels the Cgs pole, X loop phase"))
+    devices.append(well_junction(f"DW_{tail}", tail, "104u", "41u",
+                                 why="pair well, both devices and their units"))
+
+# mirror load
+for side, drain in (("P", "p"), ("N", "n")):
+    foot = f"mirror_{side.lower()}"
+    devices.append(nmos(f"MNL{side}", drain, "p", foot, "AVSS", "360u", "2u", ng=36,
+                        why="W/L 360/2: 720 um2 for flicker, weak inversion for the p pole"))
+    devices += chain(f"M{side}", foot, "AVSS", 1, "AVSS", "15k, 4 um wide: 0.3 V drop",
+                     unit_w="4u", unit_l="230u")
+    devices.append(cmim(f"CM{side}", foot, "AVSS", "74u", "74u", why="8 pF bypass"))
+
+# floating class AB pair between the output gates
+# CF ties gate_p to n above a few MHz, so MPO does not lag MNO in the X loop.
+devices += [
+    cmim("CF", "n", "gate_p", "26u", "26u", why="1 pF: gate_p follows n"),
+    pmos("MPF", "n", "float_p", "gate_p", "AVDD", "4u", "2u", why="W/L 4/2: floating PMOS"),
+    nmos("MNF", "gate_p", "float_n", "n", "AVSS", "2u", "2u", why="W/L 2/2: floating NMOS"),
+]
+
+# X and Z branches, identical
+for out in ("X", "Z"):
+    low = out.lower()
+    top, bottom, foot = f"{low}_top", f"{low}_bottom", f"{low}_foot"
+    devices += [
+        pmos(f"MPO{out}", top, "gate_p", foot, "AVDD", "64u", "2u", ng=8, why="W/L 64/2, 8 fingers: 4 IB source"),
+        pmos(f"MPC{out}", out, "cascode_p", top, "AVDD", "16u", "1u", ng=8, why="cascode: alpha = 1"),
+        nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "24u", "1u", ng=8, why="cascode: alpha = 1"),
+        nmos(f"MNO{out}", bottom, "n", f"{low}_sink", "AVSS", "96u", "3u", ng=8, why="W/L 96/3: 288 um2 for flicker"),
+    ]
+    devices += chain(f"O{out}", "AVDD", foot, OUTPUT_P_UNITS, "AVDD", "12.5 kOhm: MPO flicker",
+                     unit_w=WIDE_W, unit_l="128u")
+    devices.append(cmim(f"CO{out}", foot, "AVDD", "36u", "36u", why="2 pF: MPO at full gm in the loop"))
+    devices += chain(f"N{out}", f"{low}_sink", "AVSS", 1, "AVSS", "3 kOhm: saturated at VCM - 0.72 V",
+                     unit_w=WIDE_W, unit_l="96u")
+
+# wire loads
+for net, farad in (("n", "20f"), ("p", "20f"), ("gate_p", "20f"), ("X", "30f"),
+                   ("Z", "30f"), ("tail_signal", "10f"), ("tail_loop", "10f")):
+    devices.append(wire_load(f"CW_{net}", net, farad))
+
+write(Path(__file__).with_suffix(".sch"), "ddcc_int1", pins, devices)
