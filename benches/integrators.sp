@@ -87,7 +87,11 @@ let int2_z_dc_v = v(out2)
 let int2_y3_dc_v = v(in2)
 let int1_supply_ua = i(vsense1) * 1e6
 let int2_supply_ua = i(vsense2) * 1e6
+* current left in each hold at the found level; a failed search shows here, not in Z
+let int1_held_na = i(vforce1) * 1e9
+let int2_held_na = i(vforce2) * 1e9
 print int1_z_dc_v int1_y3_dc_v int2_z_dc_v int2_y3_dc_v int1_supply_ua int2_supply_ua
+print int1_held_na int2_held_na
 
 ac dec 20 1e-3 1e8
 let h1 = db(v(out1) / v(in1))
@@ -103,5 +107,15 @@ meas ac int2_funity when h2=0 fall=1
 let int1_pole_ratio = int1_f3db / int1_funity
 let int2_pole_ratio = int2_f3db / int2_funity
 print int1_pole_ratio int2_pole_ratio
+
+* Rx/R1 from the X terminal at 0.1 Hz
+* X sits on R1 behind Rx, so v(x) falls short of Vy1 - Vy2 + Vy3 by Rx/(R1 + Rx), about Rx/R1.
+* Any gain error of the X follower lands in the same figure.
+let x1_ratio = v(xint1.x) / (v(out1) - v(dac1) + v(in1))
+let x2_ratio = v(xint2.x) / (v(out2) - v(dac2) + v(in2))
+let x1_loss = 100 * (1 - real(x1_ratio))
+let x2_loss = 100 * (1 - real(x2_ratio))
+meas ac int1_rx_pct find x1_loss at=0.1
+meas ac int2_rx_pct find x2_loss at=0.1
 .endc
 .end

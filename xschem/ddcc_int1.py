@@ -9,11 +9,11 @@ pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout")
 
 # resistor units (260 Ohm/sq)
 NARROW_W, NARROW_L = "1u", "192u"   # 50 kOhm
-PAIR_L = "57.6u"                    # 15 kOhm at w 1u
+PAIR_L = "48u"                      # 12.5 kOhm at w 1u
 WIDE_W = "8u"
 
 # one PMOS finger of 2/4 um carries IB/6
-TAIL_FINGERS = 40
+TAIL_FINGERS = 50
 PAIR_UNITS = 2
 OUTPUT_P_UNITS = 3
 QUIET_UNITS = 4
@@ -33,23 +33,23 @@ def fingers(count, width=2):
 devices += [
     pmos("MPB", "IB", "IB", "AVDD", "AVDD", "12u", "4u", ng=6, why="W/L 12/4, 6 fingers: IB diode"),
     pmos("MPTS", "tail_signal", "IB", "AVDD", "AVDD", fingers(TAIL_FINGERS), "4u", ng=TAIL_FINGERS,
-         why="40 fingers: signal tail 20/3 IB, pair gm"),
+         why="50 fingers: signal tail 25/3 IB, pair gm"),
     pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", fingers(TAIL_FINGERS), "4u", ng=TAIL_FINGERS,
-         why="40 fingers: loop tail 20/3 IB, pair gm"),
-    pmos("MPSN", "float_n", "IB", "AVDD", "AVDD", "6u", "4u", ng=3, why="3 fingers: IB/2 into the VBN stack"),
+         why="50 fingers: loop tail 25/3 IB, pair gm"),
+    pmos("MPSN", "float_n", "IB", "AVDD", "AVDD", "4u", "4u", ng=2, why="2 fingers: IB/3 into the VBN stack"),
     pmos("MPSL", "quiet_n", "IB", "AVDD", "AVDD", "6u", "4u", ng=3, why="3 fingers: IB/2 into MNBL"),
     pmos("MPSC", "cascode_n", "IB", "AVDD", "AVDD", "2u", "4u", ng=1, why="1 finger: IB/6 NMOS cascode bias"),
 ]
 
 # class AB stacks
 # MNB1 and MPB1 are one finger of MNO and MPO over eight times their source
-# resistance, so the output branches idle at 8 times the stack current (4 IB).
+# resistance, so the output branches idle at 8 times the stack current (8/3 IB).
 devices += [
-    nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "4u", "2u", why="W/L 4/2: twice MNF"),
-    nmos("MNB1", "stack_n", "stack_n", "stack_n_foot", "AVSS", "12u", "3u", why="one finger of MNO"),
-    nmos("MNSP", "float_p", "stack_n", "float_p_foot", "AVSS", "12u", "3u", why="IB/2 out of the VBP stack"),
-    nmos("MNSC", "cascode_p", "stack_n", "cascode_p_sink", "AVSS", "4u", "3u", why="IB/6 PMOS cascode bias"),
-    pmos("MPB2", "float_p", "float_p", "stack_p", "AVDD", "8u", "2u", ng=2, why="W/L 8/2: twice MPF"),
+    nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "16u", "2u", why="W/L 16/2: twice MNF"),
+    nmos("MNB1", "stack_n", "stack_n", "stack_n_foot", "AVSS", "11u", "4u", why="one finger of MNO"),
+    nmos("MNSP", "float_p", "stack_n", "float_p_foot", "AVSS", "11u", "4u", why="IB/3 out of the VBP stack"),
+    nmos("MNSC", "cascode_p", "stack_n", "cascode_p_sink", "AVSS", "3.6u", "4u", why="IB/9 PMOS cascode bias"),
+    pmos("MPB2", "float_p", "float_p", "stack_p", "AVDD", "32u", "2u", ng=4, why="W/L 32/2: twice MPF"),
     pmos("MPB1", "stack_p", "stack_p", "stack_p_foot", "AVDD", "8u", "2u", why="one finger of MPO"),
 ]
 devices += chain("BP", "AVDD", "stack_p_foot", OUTPUT_P_UNITS, "AVDD", "eight times the MPO source",
@@ -76,8 +76,9 @@ devices += chain("QF", "AVDD", "gate_p_foot", QUIET_UNITS, "AVDD", "200k: MPSF f
 devices += [
     nmos("MNC1", "cascode_n", "cascode_n", "cascode_n_foot", "AVSS", "1u", "1u", why="copy of MNC density"),
     nmos("MNC2", "cascode_n_foot", "cascode_n", "AVSS", "AVSS", "0.5u", "12u", why="triode: sets Vds of MNO"),
-    pmos("MPC1", "cascode_p", "cascode_p", "cascode_p_foot", "AVDD", "0.7u", "1u", why="copy of MPC density"),
-    pmos("MPC2", "cascode_p_foot", "cascode_p", "AVDD", "AVDD", "0.5u", "16u", why="triode: sets Vsd of MPO"),
+    pmos("MPC1", "cascode_p", "cascode_p", "cascode_p_foot", "AVDD", "3u", "1u", why="copy of MPC density"),
+    pmos("MPC2", "cascode_p_foot", "cascode_p", "AVDD", "AVDD", "0.5u", "28u",
+         why="triode: 0.7 V on MPO at idle, saturated at 30 uA"),
 ]
 
 # input pairs
@@ -88,27 +89,42 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
         devices.append(pmos(f"MP{gate}", drain, gate, source, tail, "400u", "1u", ng=40,
                             why="W/L 400/1: 400 um2 for flicker, weak inversion for a high Cgs pole"))
         devices += chain(f"S{gate}", source, tail, PAIR_UNITS, tail,
-                         "15k unit: linear over 0.65 V at 20/3 IB", unit_l=PAIR_L)
+                         "12.5k unit: linear over 0.69 V at 25/3 IB", unit_l=PAIR_L)
         devices.append(cmim(f"CS{gate}", source, tail, "16u", "16u",
                             why="0.4 pF: cancels the Cgs pole, X loop phase"))
     devices.append(well_junction(f"DW_{tail}", tail, "104u", "41u",
                                  why="pair well, both devices and their units"))
 
+# The signal pair's common mode moves by half of each DAC step, and its tail has to follow
+# with the well junction on it. Charging that from the tail current alone makes rising DAC
+# edges slower than falling ones, so CT carries the charge straight from Y2.
+devices.append(cmim("CT", "Y2", "tail_signal", "14u", "14u", why="0.3 pF: tail follows the DAC step"))
+
 # mirror load
+# Both sides are cascoded at the same Vds, so n sees the cascode's output resistance and the
+# X loop keeps its DC gain with R1 at 25 kOhm. The gates hang on p, above the cascode.
+devices += [
+    pmos("MPSM", "cascode_m", "IB", "AVDD", "AVDD", "2u", "4u", ng=1, why="1 finger: IB/6 mirror cascode bias"),
+    nmos("MNCM", "cascode_m", "cascode_m", "cascode_m_foot", "AVSS", "1u", "1u", why="copy of MNLC density"),
+]
+devices += chain("CB", "cascode_m_foot", "AVSS", 16, "AVSS", "800 kOhm: the mirror's drop and 0.13 V")
 for side, drain in (("P", "p"), ("N", "n")):
+    low = f"{drain}_low"
     foot = f"mirror_{side.lower()}"
-    devices.append(nmos(f"MNL{side}", drain, "p", foot, "AVSS", "360u", "2u", ng=36,
+    devices.append(nmos(f"MNLC{side}", drain, "cascode_m", low, "AVSS", "96u", "1u", ng=16,
+                        why="W/L 96/1: cascode, low Vdsat for n at fast_hot"))
+    devices.append(nmos(f"MNL{side}", low, "p", foot, "AVSS", "360u", "2u", ng=36,
                         why="W/L 360/2: 720 um2 for flicker, weak inversion for the p pole"))
-    devices += chain(f"M{side}", foot, "AVSS", 1, "AVSS", "15k, 4 um wide: 0.3 V drop",
-                     unit_w="4u", unit_l="230u")
+    devices += chain(f"M{side}", foot, "AVSS", 1, "AVSS", "10.8k, 4 um wide: 0.27 V drop",
+                     unit_w="4u", unit_l="166u")
     devices.append(cmim(f"CM{side}", foot, "AVSS", "74u", "74u", why="8 pF bypass"))
 
 # floating class AB pair between the output gates
 # CF ties gate_p to n above a few MHz, so MPO does not lag MNO in the X loop.
 devices += [
     cmim("CF", "n", "gate_p", "26u", "26u", why="1 pF: gate_p follows n"),
-    pmos("MPF", "n", "float_p", "gate_p", "AVDD", "4u", "2u", why="W/L 4/2: floating PMOS"),
-    nmos("MNF", "gate_p", "float_n", "n", "AVSS", "2u", "2u", why="W/L 2/2: floating NMOS"),
+    pmos("MPF", "n", "float_p", "gate_p", "AVDD", "16u", "2u", why="W/L 16/2: drives gate_p through the swing"),
+    nmos("MNF", "gate_p", "float_n", "n", "AVSS", "8u", "2u", why="W/L 8/2: drives gate_p through the swing"),
 ]
 
 # X and Z branches, identical
@@ -117,13 +133,14 @@ for out in ("X", "Z"):
     top, bottom, foot = f"{low}_top", f"{low}_bottom", f"{low}_foot"
     devices += [
         pmos(f"MPO{out}", top, "gate_p", foot, "AVDD", "64u", "2u", ng=8, why="W/L 64/2, 8 fingers: 4 IB source"),
-        pmos(f"MPC{out}", out, "cascode_p", top, "AVDD", "16u", "1u", ng=8, why="cascode: alpha = 1"),
-        nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "24u", "1u", ng=8, why="cascode: alpha = 1"),
-        nmos(f"MNO{out}", bottom, "n", f"{low}_sink", "AVSS", "96u", "3u", ng=8, why="W/L 96/3: 288 um2 for flicker"),
+        pmos(f"MPC{out}", out, "cascode_p", top, "AVDD", "64u", "1u", ng=16, why="cascode: alpha = 1, low Vsg at 30 uA"),
+        nmos(f"MNC{out}", out, "cascode_n", bottom, "AVSS", "48u", "1u", ng=16, why="cascode: alpha = 1, 36 uA at X low"),
+        nmos(f"MNO{out}", bottom, "n", f"{low}_sink", "AVSS", "88u", "4u", ng=8,
+             why="W/L 88/4: 352 um2 for flicker, Vgs keeps n above the mirror cascode"),
     ]
     devices += chain(f"O{out}", "AVDD", foot, OUTPUT_P_UNITS, "AVDD", "12.5 kOhm: MPO flicker",
                      unit_w=WIDE_W, unit_l="128u")
-    devices.append(cmim(f"CO{out}", foot, "AVDD", "36u", "36u", why="2 pF: MPO at full gm in the loop"))
+    devices.append(cmim(f"CO{out}", foot, "AVDD", "60u", "60u", why="5.4 pF: MPO at full gm in the loop"))
     devices += chain(f"N{out}", f"{low}_sink", "AVSS", 1, "AVSS", "3 kOhm: saturated at VCM - 0.72 V",
                      unit_w=WIDE_W, unit_l="96u")
 
