@@ -45,7 +45,7 @@ devices += [
 # MNB1 and MPB1 are one finger of MNO and MPO over eight times their source
 # resistance, so the output branches idle at 8 times the stack current (8/3 IB).
 devices += [
-    nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "16u", "2u", why="W/L 16/2: twice MNF"),
+    nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "64u", "2u", ng=4, why="W/L 64/2: twice MNF"),
     nmos("MNB1", "stack_n", "stack_n", "stack_n_foot", "AVSS", "11u", "4u", why="one finger of MNO"),
     nmos("MNSP", "float_p", "stack_n", "float_p_foot", "AVSS", "11u", "4u", why="IB/3 out of the VBP stack"),
     nmos("MNSC", "cascode_p", "stack_n", "cascode_p_sink", "AVSS", "3.6u", "4u", why="IB/9 PMOS cascode bias"),
@@ -98,7 +98,7 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
 # The signal pair's common mode moves by half of each DAC step, and its tail has to follow
 # with the well junction on it. Charging that from the tail current alone makes rising DAC
 # edges slower than falling ones, so CT carries the charge straight from Y2.
-devices.append(cmim("CT", "Y2", "tail_signal", "14u", "14u", why="0.3 pF: tail follows the DAC step"))
+devices.append(cmim("CT", "Y2", "tail_signal", "16u", "16u", why="0.4 pF: tail follows the DAC step"))
 
 # mirror load
 # Both sides are cascoded at the same Vds, so n sees the cascode's output resistance and the
@@ -124,7 +124,8 @@ for side, drain in (("P", "p"), ("N", "n")):
 devices += [
     cmim("CF", "n", "gate_p", "26u", "26u", why="1 pF: gate_p follows n"),
     pmos("MPF", "n", "float_p", "gate_p", "AVDD", "16u", "2u", why="W/L 16/2: drives gate_p through the swing"),
-    nmos("MNF", "gate_p", "float_n", "n", "AVSS", "8u", "2u", why="W/L 8/2: drives gate_p through the swing"),
+    nmos("MNF", "gate_p", "float_n", "n", "AVSS", "32u", "2u", ng=2,
+         why="W/L 32/2: pulls gate_p down while n sits on the mirror cascode at fast_hot"),
 ]
 
 # X and Z branches, identical
