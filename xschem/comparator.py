@@ -2,7 +2,7 @@
 """StrongARM comparator with SR latch, hv DAC drivers and a DVDD output stage."""
 from pathlib import Path
 
-from schematic import nmos, pmos, wire_load, write
+from schematic import nmos, pmos, well_junction, wire_load, write
 
 
 def inverter(name, out, inp, wn, wp, ln="0.45u", lp="0.45u", why=""):
@@ -34,6 +34,8 @@ devices += [
          why="W/L 2/0.5: PMOS pair, inputs near VCM, small kickback"),
     pmos("MINN", "p2", "INN", "tail", "tail", "2u", "0.5u",
          why="W/L 2/0.5: PMOS pair, inputs near VCM, small kickback"),
+    well_junction("DWTAIL", "tail", "10u", "6u",
+                  why="pair well on the tail: both devices and the tap, 6 x 2 um, 2 um margin"),
     pmos("MLATP1", "outn", "outp", "p1", "AVDD", "1u", "0.45u", why="cross-coupled PMOS"),
     pmos("MLATP2", "outp", "outn", "p2", "AVDD", "1u", "0.45u", why="cross-coupled PMOS"),
     nmos("MLATN1", "outn", "outp", "AVSS", "AVSS", "0.5u", "0.45u", why="cross-coupled NMOS"),

@@ -2,7 +2,7 @@
 """DDCC of the integrators: degenerated PMOS pairs and a class AB X and Z stage."""
 from pathlib import Path
 
-from schematic import chain as rppd_chain, cmim, nmos, pmos, wire_load, write
+from schematic import chain as rppd_chain, cmim, nmos, pmos, well_junction, wire_load, write
 
 pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout"),
         ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
@@ -13,6 +13,9 @@ DEGENERATION_UNITS = 6
 MIRROR_UNITS = 3
 OUTPUT_UNITS = 1
 QUIET_UNITS = 4
+
+# pair well, tied to the tail, with its twelve degeneration units
+WELL_W, WELL_L = "28u", "212u"
 
 devices = []
 
@@ -82,6 +85,8 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
         devices.append(pmos(f"MP{gate}", drain, gate, source, tail, "20u", "2u", ng=2,
                             why="W/L 20/2: offset, pairs matched"))
         devices += chain(f"S{gate}", source, tail, DEGENERATION_UNITS, tail, "50k unit: pair linear over 0.65 V")
+    devices.append(well_junction(f"DW{tail.split('_')[1].upper()}", tail, WELL_W, WELL_L,
+                                 why="well on the tail: 12 units of 1 x 194 um at 2 um pitch and the pair, 24 x 208 um, 2 um margin"))
 
 # mirror load
 # 150 kOhm under each side cuts the mirror's flicker at n about fivefold. The

@@ -50,10 +50,12 @@ def well_junction(name, well, w, l, substrate="AVSS", why=""):
     """N-well to substrate junction of a well that moves with a signal, as the kit's ddnwpsub.
 
     The kit has no symbol for ddnwpsub, so the diode symbol is drawn with its cathode on the
-    well and its line is written with the well first, as ddnwpsub (NWell, bn) takes them.
+    well. Its line is the kit's isolbox (isosub, NWell, bn) with isosub on the well too, which
+    shorts the inner junction and leaves exactly ddnwpsub l w from the well to the substrate.
+    The sign-off netlist reader knows isolbox as a kit device but not ddnwpsub.
     """
-    return ("sg13g2_pr/dantenna.sym", dict(name=name, model="ddnwpsub", l=l, w=w, spiceprefix="X",
-            format='"@spiceprefix@name @@d1 @@d0 @model l=@l w=@w"'), dict(d1=well, d0=substrate), why)
+    return ("sg13g2_pr/dantenna.sym", dict(name=name, model="isolbox", l=l, w=w, spiceprefix="X",
+            format='"@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"'), dict(d1=well, d0=substrate), why)
 
 
 def wire_load(name, net, farad, ground="AVSS"):
