@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, edge, noise, tracking, transfer
+from . import bitstream, edge, noise, recovery, tracking, transfer
 from .waveforms import MeasurementError, read_table
 
 # bridge inputs in mV and the tags of their printed figures
@@ -85,7 +85,8 @@ def noise_summary(folder):
     return lines
 
 
-BENCHES = {"channel": channel, "startup": startup, "noise": noise_summary, "dac_edge": edge.dac_edge}
+BENCHES = {"channel": channel, "startup": startup, "noise": noise_summary, "dac_edge": edge.dac_edge,
+           "recovery": recovery.bench}
 
 
 def main(arguments):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power-on hold of the integrators: VCM detector, RC delay and Z-to-VCM switches."""
+"""Power-on and recovery hold of the integrators: VCM and Z window detectors, RC delay and Z-to-VCM switches."""
 from pathlib import Path
 
 from schematic import chain, cmim, nmos, pmos, wire_load, write
@@ -38,6 +38,25 @@ devices += [
     pmos("MPI3", "rst", "rstb", "AVDD", "AVDD", "1u", "0.45u", why="twice MNI3, drives the MNH gates"),
 ]
 
+# out-of-window detectors
+# A Z far outside its swing (an integrator at a rail after an overload or a brown-out) discharges
+# the timer as a low VCM does, so the hold is re-armed and the loop restarts from VCM. The
+# detectors see Z on gates only, and their mirrors draw current only while a Z is outside.
+devices += [
+    nmos("MNU1", "above", "Z1", "VCM", "AVSS", "4u", "1u", why="W/L 4/1: trips near VCM + 1 V"),
+    nmos("MNU2", "above", "Z2", "VCM", "AVSS", "4u", "1u", why="as MNU1, on int2"),
+    pmos("MPUD", "above", "above", "AVDD", "AVDD", "1u", "1u", why="mirror diode"),
+    pmos("MPUO", "alarm", "above", "AVDD", "AVDD", "1u", "1u", why="mirror output into alarm"),
+    pmos("MPD1", "below", "Z1", "VCM", "VCM", "10u", "1u", why="W/L 10/1: trips near VCM - 0.65 V"),
+    pmos("MPD2", "below", "Z2", "VCM", "VCM", "10u", "1u", why="as MPD1, on int2"),
+    nmos("MNDD", "below", "below", "AVSS", "AVSS", "1u", "1u", why="mirror diode"),
+    nmos("MNDO", "alarm_n", "below", "AVSS", "AVSS", "1u", "1u", why="mirror output into alarm_n"),
+    pmos("MPAL", "alarm_n", "AVSS", "AVDD", "AVDD", "0.5u", "40u", why="W/L 0.5/40: weak load, the trip current"),
+    pmos("MPAO", "alarm", "alarm_n", "AVDD", "AVDD", "1u", "0.45u", why="turns alarm_n into alarm"),
+    nmos("MNAL", "alarm", "AVDD", "AVSS", "AVSS", "0.5u", "40u", why="W/L 0.5/40: weak load, the trip current"),
+    nmos("MNTA", "timer", "alarm", "AVSS", "AVSS", "4u", "0.45u", why="W/L 4/0.45: empties the timer in ns"),
+]
+
 # Z holds
 # Their gates sit at AVSS in operation, at least VCM - 0.75 V below either terminal.
 devices += [
@@ -46,7 +65,8 @@ devices += [
 ]
 
 # wire loads
-for net, farad in [("sense", "5f"), ("timer", "5f"), ("hold_n", "3f"), ("rstb", "3f"), ("rst", "10f"),
+for net, farad in [("sense", "5f"), ("timer", "5f"), ("above", "3f"), ("below", "3f"), ("alarm", "5f"),
+                   ("alarm_n", "5f"), ("hold_n", "3f"), ("rstb", "3f"), ("rst", "10f"),
                    ("Z1", "10f"), ("Z2", "10f")]:
     devices.append(wire_load(f"CW_{net}", net, farad))
 
