@@ -47,6 +47,9 @@ def bench(folder):
         table = read_table(Path(folder) / f"recovery_{case}.txt", names)
         lasted = recovery_time(table)
         lines.append(f"recovery_{case}_us = {lasted * 1e6:.3f}")
+        released = tracking.settle_time(table["time"], table["hold"] < table["avdd"] / 2, table["time"][0])
+        released = table["time"][-1] - table["time"][0] if released is None else released
+        lines.append(f"hold_end_{case}_us = {released * 1e6:.3f}")
         for stage in SWING:
             lines.append(f"{stage}_z_start_{case}_v = {table[f'{stage}_y1'][0]:.4f}")
         if worst is None or lasted > worst[1]:

@@ -85,7 +85,17 @@ def test_worst_case_in_either_order(tmp_path, order):
     for case, until_us in cases.items():
         assert read[f"recovery_{case}_us"] == pytest.approx(until_us, abs=0.051)
     assert read["recovery_us"] == pytest.approx(40.0, abs=0.051)
+    assert read["hold_end_int1_high_us"] == 0.0
     assert read["int1_z_start_int1_high_v"] == pytest.approx(VCM + 0.6, abs=1e-6)
+
+
+def test_hold_end(tmp_path):
+    for case in recovery.CASES:
+        write_table(tmp_path / f"recovery_{case}.txt", channel_state(17.2 if case == "int2_low" else None, "int2", "hold"))
+    read = figures(tmp_path)
+    assert read["hold_end_int2_low_us"] == pytest.approx(17.2, abs=0.051)
+    assert read["hold_end_int1_high_us"] == pytest.approx(64.0, abs=1e-6)
+    assert read["recovery_us"] == pytest.approx(64.0, abs=1e-6)
 
 
 def test_missing_case_fails(tmp_path):
