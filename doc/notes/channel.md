@@ -37,3 +37,12 @@ operating point, and the run started with VA at 0.94 V. The step then read 0.26 
 settle_err_pct 4.4 %. The int1 that loads the amplifier had its Z held at VCM through 10 kOhm,
 which left it nearly lossless and hard to solve. It is now held through 1 Ohm, as in the
 integrators bench, in both ia_step and cmrr, and the operating point converges at every corner.
+
+## Pair-well junctions in the channel
+With the junctions of the integrators' pair wells and the comparator's pair well in the schematic
+(0.31 to 0.34 pF on each integrator tail), and int1's DAC edge shaped to 40 ns, the channel bench at
+tt gives means of -0.5867, 0 and +0.5733 (transfer_err 0.0152, rise_min 0.573), but x_track_mv
+reads 110.5 mV. int1 gives 110.5, 89.7 and 64.7 mV at -20, 0 and +20 mV, int2 37.1, 38.3 and
+38.9 mV (it gave up to 26 mV without the junctions). int1's tails must follow the 0.35 V common-mode
+step of each DAC edge, which their 2 uA cannot do in the first tenth of a period (see the notes on
+the DAC). The three runs took 322, 410 and 325 s of CPU, against 194 to 211 s before.

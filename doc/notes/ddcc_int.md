@@ -55,3 +55,22 @@ MPO keeps one unit, and the mirror is 8/2. MPBQ and MPSF got 200 kOhm each to pa
 Both integrators now track within 26 mV from 98 ns at tt, slow_cold and fast_hot, int1 noise is
 11.3 uV at the bridge (was 11.8) and the cell draws 36.7 uA (was 38.6). MNB1 went to W 14 um to
 bring the idle current back down.
+
+## Well junctions of the pairs
+Each pair's N-well carries the pair and its twelve 1 x 192 um degeneration units and is tied to the
+pair's tail. With the units at a 2 um pitch beside the pair, the well is about 24 x 208 um, and
+28 x 212 um with 2 um of margin a side. Its junction to the substrate is now in the schematic
+(the kit's ddnwpsub, written as an isolbox with its inner junction shorted, because the sign-off
+netlist reader knows isolbox as a kit device and not ddnwpsub). At 2.2 V of reverse bias it is
+0.34 pF at tt, 0.31 pF at slow_cold and 0.31 pF at fast_hot, on each tail.
+
+The integrators bench still passes at tt and fast_hot with the junctions (int1 54.9 and 52.3 dB,
+int2 65.2 and 62.5 dB, pole ratios 0.0018 and 0.0024 for int1, 0.00054 and 0.00075 for int2). At
+slow_cold its held operating point no longer converges. Gmin and source stepping fail, ngspice
+falls back to a transient operating point, and the bench prints int1's Z at 1.042 V and int2's at
+1.196 V, so its figures there (int1 56.2 dB, int2 66.3 dB) come from a wrong operating point and are
+not a pass. Without the junctions, or with only one of the two wells' junctions, or with 1 TOhm in
+place of each junction, the same deck converges and prints Z at 1.1000 V. More DC iterations
+(itl1 1000) or gmin steps (50) did not help. The bench's search needs a start that converges with
+the junctions in place (a nodeset on the tails, for example), and until it has one the slow_cold
+figures of both integrators are not valid.

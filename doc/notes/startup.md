@@ -31,3 +31,51 @@ tail). The same tail gives x_track_mv above 50 mV in the channel bench, so it be
 ddcc_int X loop. If the first fifth of each period were left out instead, the bench would settle at
 33.0 us (tt) and 23.2 us (fast_hot), set then by VA - VCM, which overshoots to 0.250 V near 43 us
 at tt while the amplifier bias settles.
+
+## Rail states after an overload
+A lossless integrator has no operating point inside its range, and once one sits at a rail the
+loop may not get it back. The recovery bench starts the channel at 0 mV, clock running, from the
+channel bench's defined start with one Z moved to a rail by .ic (int1 or int2, upper rail at
+AVDD - 0.2 V or lower rail at 0.2 V), and reads how long it takes until the hold is released,
+every DDCC tracks its X within 50 mV (first tenth of each period skipped) and x1 and x2 stay
+within VCM ± 0.15 V and ± 0.4 V. Those windows are the architecture's normal swings (±0.1 V and
+±0.3 V) with 50 mV and 0.1 V of margin. In a healthy channel run at tt, x1 stays within -0.103 and
++0.108 V of VCM at ±20 mV and ±0.057 V at 0 mV, and x2 within ±0.047 V. All four cases are run,
+since none can be ruled out: int2 has two rail states of its own, and int1 ramps into either
+while int2 sits at one.
+
+Without a recovery path (first-stage cells, tt) no case but one recovered within the 64 us run:
+
+| case | recovery (us) | what happened |
+|---|---|---|
+| int1 at the upper rail | 64 (run length) | int2 ran to its upper rail (3.234 V) at 4 us and stayed there until 40 us while int1 ramped down at 45 mV/us, then overshot to int2's lower rail (0.095 V) |
+| int1 at the lower rail | 64 (run length) | int2 at its lower rail from 2 to 22 us, then x2 swinging by ±0.7 V about VCM to the end |
+| int2 at the upper rail | 64 (run length) | as the first case |
+| int2 at the lower rail | 41.1 | |
+
+The run took 219 s of CPU.
+
+## Re-armed hold
+The por cell now watches both Z nodes. An NMOS with its gate on Z and its source on VCM conducts
+once Z passes VCM + 1 V or so, and a wide PMOS with its source and well on VCM conducts once Z
+falls below VCM - 0.65 V or so. Each drives a small mirror against a 0.5/40 um load, and either
+mirror pulls the alarm node high, which empties the delay capacitor through a 4/0.45 um NMOS
+within nanoseconds. The hold then asserts, pulls x1 and x2 to VCM within a few hundred ns, and
+lasts until the 1.5 MOhm by 10 pF delay has run out again, 14 to 18 us later. The loop then
+starts from x1 = x2 = VCM, as after the supply ramp. The detectors see Z on gates only, and no
+current flows in them while both Z are inside their windows. In a DC sweep of one Z with the
+other at VCM, the detectors trip at:
+
+| corner | lower trip (V) | upper trip (V) |
+|---|---|---|
+| tt | 0.45 | 2.09 |
+| slow_cold | 0.32 | 2.17 |
+| fast_hot | 0.62 | 1.98 |
+
+The rails lie at 0.10 V and 3.23 V (tt), and the normal swings end at 0.8 V and 1.4 V, so the
+narrowest margin is 0.18 V between the lower trip at fast_hot and x2's normal swing.
+
+The leakage of the por into each Z at the edge of the normal swing is printed by the recovery bench
+from two more por cells with their Z pins held at VCM ± 0.1 V and VCM ± 0.3 V. It was 1.2 to 1.35 pA
+at tt and LEAK_FAST_HOT at fast_hot, against 0.01 % of R2's current there (100 pA for int1 and int2
+as built, 0.1 V over 100 kOhm and 0.3 V over 300 kOhm, and 400 pA for an int1 at 25 kOhm).
