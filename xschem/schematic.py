@@ -46,16 +46,30 @@ def cmim(name, top, bottom, w, l, why=""):
             spiceprefix="X"), dict(c0=top, c1=bottom), why)
 
 
-def well_junction(name, well, w, l, substrate="AVSS", why=""):
-    """N-well to substrate junction of a well that moves with a signal, the kit's ddnwpsub.
+# N-well to substrate junction of the kit's ddnwpsub at xd = 0: area, edge and corner parts
+WELL_AREA = (70.13e-18, 0.3357, 0.3874)        # F/um2, vj, mj
+WELL_EDGE = (471.3e-18, 0.6372, 0.2843)        # F/um, php, mjsw
+WELL_CORNER = (389.8e-18 * 14.4, 0.5100, 0.3029)
 
-    The kit has no symbol for it, so the diode symbol is drawn with its cathode on the well.
-    The line is the kit's isolbox (isosub, NWell, bn) with isosub on the well as well: its inner
-    junction is then shorted, and what is left is exactly ddnwpsub, in a device that the
-    sign-off reader knows.
+
+def well_capacitance(w, l, volts):
+    """Junction capacitance of a w x l um well at a reverse bias of volts."""
+    def part(scale, built_in, grading):
+        return scale * (1 + volts / built_in) ** -grading
+    return (part(WELL_AREA[0] * w * l, *WELL_AREA[1:]) + part(WELL_EDGE[0] * 2 * (w + l), *WELL_EDGE[1:])
+            + part(*WELL_CORNER))
+
+
+def well_junction(name, well, w, l, volts=2.0, substrate="AVSS", why=""):
+    """Junction of a well that moves with a signal, as its capacitance at the well's reverse bias.
+
+    The kit's ddnwpsub is not a device that the sign-off netlist reader takes, and the isolbox
+    that carries it stopped transient runs in its shorted inner junction, so the junction is a
+    cparasitic of the ddnwpsub capacitance at the bias the well idles at.
     """
-    return ("sg13g2_pr/dantenna.sym", dict(name=name, model="isolbox", l=l, w=w, spiceprefix="X",
-            format='"@spiceprefix@name @@d1 @@d1 @@d0 @model l=@l w=@w"'), dict(d1=well, d0=substrate), why)
+    farad = well_capacitance(float(w.rstrip("u")), float(l.rstrip("u")), volts)
+    return ("sg13g2_pr/cap_cpara.sym", dict(name=name, model="cparasitic", C=f"{farad * 1e15:.1f}f",
+            spiceprefix="X"), dict(c0=well, c1=substrate), why)
 
 
 def wire_load(name, net, farad, ground="AVSS"):
