@@ -69,19 +69,32 @@ def startup(folder):
     return lines
 
 
-# the amplifier's four output devices, X and Z sources and drivers
-AMP_OUTPUT = r"xamp\.xddcc\.xm(po|no)[xz]\."
-INT1 = r"xint1\."
+# groups of the noise budget, first match wins; the rest is what no group takes
+AMPLIFIER = r"^n\.xamp\."
+INT1 = r"^n\.xint1\."
+NOISE_GROUPS = [
+    ("amp_pairs", AMPLIFIER + r"xddcc\.xmp(y1|y2|y3|x)\."),
+    ("amp_output", AMPLIFIER + r"xddcc\.xm(po|no)[xz]\."),
+    ("amp_r1a_r2a", AMPLIFIER + r"xr[12]_"),
+    ("int1_output", INT1 + r"xddcc\.xm(po|no)[xz]\."),
+    ("int1_mirror", INT1 + r"xddcc\.xmnl"),
+    ("int1_class_ab", INT1 + r"xddcc\.xm(nsf|psf|nbl|nq|pbq|psl)\."),
+    ("int1_pairs", INT1 + r"xddcc\.xmp(y1|y2|y3|x)\."),
+    ("int1_resistors", INT1 + r"(xddcc\.)?xr"),
+]
 
 
 def noise_summary(folder):
     values = noise.read_integrated(Path(folder) / "noise_summary.raw")
+    # the source sits in one bridge arm, so the bridge difference is half of it
+    total = values["inoise_total"] / 2
     lines = []
-    for tag, pattern in (("amp_output", AMP_OUTPUT), ("int1", INT1)):
+    for tag, pattern in (("amp", AMPLIFIER), ("int1", INT1)):
         rms, part = noise.share(values, pattern)
-        # the source sits in one bridge arm, so the bridge difference is half of it
         lines.append(f"{tag}_uv = {rms / 2 * 1e6:.4f}")
-        lines.append(f"{tag}_share_pct = {part * 100:.2f}")
+    for tag, rms in noise.groups(values, NOISE_GROUPS).items():
+        lines.append(f"{tag}_uv = {rms / 2 * 1e6:.4f}")
+        lines.append(f"{tag}_share_pct = {(rms / 2 / total) ** 2 * 100:.2f}")
     return lines
 
 
