@@ -36,19 +36,22 @@ devices += [
          why="50 fingers: signal tail 25/3 IB, pair gm"),
     pmos("MPTL", "tail_loop", "IB", "AVDD", "AVDD", fingers(TAIL_FINGERS), "4u", ng=TAIL_FINGERS,
          why="50 fingers: loop tail 25/3 IB, pair gm"),
-    pmos("MPSN", "float_n", "IB", "AVDD", "AVDD", "4u", "4u", ng=2, why="2 fingers: IB/3 into the VBN stack"),
+    pmos("MPSN", "float_n", "IB", "AVDD", "AVDD", "8u", "4u", ng=4,
+         why="4 fingers: 2/3 IB into the VBN stack, output idle for the 28 uA X step"),
     pmos("MPSL", "quiet_n", "IB", "AVDD", "AVDD", "6u", "4u", ng=3, why="3 fingers: IB/2 into MNBL"),
     pmos("MPSC", "cascode_n", "IB", "AVDD", "AVDD", "2u", "4u", ng=1, why="1 finger: IB/6 NMOS cascode bias"),
 ]
 
 # class AB stacks
 # MNB1 and MPB1 are one finger of MNO and MPO over eight times their source
-# resistance, so the output branches idle at 8 times the stack current (8/3 IB).
+# resistance, so the output branches idle at 8 times the stack current (16/3 IB).
+# At half that idle, X overshot by 50 mV after a 0.7 V step that followed a long stay
+# at the other DAC level (fast_hot), because MNO turned off and n had to come back.
 devices += [
     nmos("MNB2", "float_n", "float_n", "stack_n", "AVSS", "64u", "2u", ng=4, why="W/L 64/2: twice MNF"),
     nmos("MNB1", "stack_n", "stack_n", "stack_n_foot", "AVSS", "11u", "4u", why="one finger of MNO"),
-    nmos("MNSP", "float_p", "stack_n", "float_p_foot", "AVSS", "11u", "4u", why="IB/3 out of the VBP stack"),
-    nmos("MNSC", "cascode_p", "stack_n", "cascode_p_sink", "AVSS", "3.6u", "4u", why="IB/9 PMOS cascode bias"),
+    nmos("MNSP", "float_p", "stack_n", "float_p_foot", "AVSS", "11u", "4u", why="2/3 IB out of the VBP stack"),
+    nmos("MNSC", "cascode_p", "stack_n", "cascode_p_sink", "AVSS", "3.6u", "4u", why="2/9 IB PMOS cascode bias"),
     pmos("MPB2", "float_p", "float_p", "stack_p", "AVDD", "32u", "2u", ng=4, why="W/L 32/2: twice MPF"),
     pmos("MPB1", "stack_p", "stack_p", "stack_p_foot", "AVDD", "8u", "2u", why="one finger of MPO"),
 ]
@@ -95,11 +98,6 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
     devices.append(well_junction(f"DW_{tail}", tail, "104u", "41u",
                                  why="pair well, both devices and their units"))
 
-# The signal pair's common mode moves by half of each DAC step, and its tail has to follow
-# with the well junction on it. Charging that from the tail current alone makes rising DAC
-# edges slower than falling ones, so CT carries the charge straight from Y2.
-devices.append(cmim("CT", "Y2", "tail_signal", "16u", "16u", why="0.4 pF: tail follows the DAC step"))
-
 # mirror load
 # Both sides are cascoded at the same Vds, so n sees the cascode's output resistance and the
 # X loop keeps its DC gain with R1 at 25 kOhm. The gates hang on p, above the cascode.
@@ -122,7 +120,7 @@ for side, drain in (("P", "p"), ("N", "n")):
 # floating class AB pair between the output gates
 # CF ties gate_p to n above a few MHz, so MPO does not lag MNO in the X loop.
 devices += [
-    cmim("CF", "n", "gate_p", "26u", "26u", why="1 pF: gate_p follows n"),
+    cmim("CF", "n", "gate_p", "60u", "60u", why="5.4 pF: gate_p follows n through a 0.7 V X edge"),
     pmos("MPF", "n", "float_p", "gate_p", "AVDD", "16u", "2u", why="W/L 16/2: drives gate_p through the swing"),
     nmos("MNF", "gate_p", "float_n", "n", "AVSS", "32u", "2u", ng=2,
          why="W/L 32/2: pulls gate_p down while n sits on the mirror cascode at fast_hot"),
@@ -141,7 +139,8 @@ for out in ("X", "Z"):
     ]
     devices += chain(f"O{out}", "AVDD", foot, OUTPUT_P_UNITS, "AVDD", "12.5 kOhm: MPO flicker",
                      unit_w=WIDE_W, unit_l="128u")
-    devices.append(cmim(f"CO{out}", foot, "AVDD", "60u", "60u", why="5.4 pF: MPO at full gm in the loop"))
+    devices.append(cmim(f"CO{out}", foot, "AVDD", "85u", "85u",
+                        why="10.8 pF: MPO at full gm in the X loop"))
     devices += chain(f"N{out}", f"{low}_sink", "AVSS", 1, "AVSS", "3 kOhm: saturated at VCM - 0.72 V",
                      unit_w=WIDE_W, unit_l="96u")
 
