@@ -7,6 +7,10 @@ added cases S1 to S3. Each finding is kept below with the case that showed it, w
 the run that covers it. Where that run is not built yet, the row says so and the item stands in the
 sign-off pending list.
 
+Rows R11 to R21 come from a second review, of the built channel and its first CI run. Their
+figures are from the schematic at the corners named, in the CI run that the README's table quotes
+unless the row names another run.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 10 30 15
@@ -84,6 +88,84 @@ sign-off pending list.
      - cosmetic
      - Budgets recomputed.
      - none needed
+   * - R11
+     - After each 0.7 V step on Y2, int1's X lagged by 27 to 29 ns, and the rise-to-fall residue of
+       the edges moved with VA (+2.1, +1.0 and -0.1 ns at -20, 0 and +20 mV). Weighted by the loop's
+       transition density, the common part alone gave an input-referred second difference near -23
+       uV.
+     - degrades SNDR margin
+     - The dac_edge bench drives int1 with the real DAC, comparator, latch and inverters at three VA
+       levels and prints r(v), e(v) and their second difference, a row of the project's own
+       configuration at 8 uV. Shaped DAC edges, a capacitor from Y2 to the signal tail, and int1's X
+       stage were tried. The row is still missed (about 13 uV at fast_hot), because the residue's
+       change with VA stays near 1.8 ns. See the notes on ddcc_int1.
+     - dac_edge row at every corner, listed as missed in the pending list
+   * - R12
+     - The pair wells tied to their tails carry a junction to the substrate that neither the wire
+       loads nor the extraction held.
+     - blocks no_clip on silicon
+     - Every pair well that moves with a signal (both pairs of each DDCC and the comparator's pair)
+       carries its junction as a capacitor at its reverse bias, from the kit's ddnwpsub figures per
+       area, edge and corner. The kit's isolbox had stopped transient runs.
+     - channel, dac_edge, integrators and startup rows at every corner
+   * - R13
+     - From an integrator at a rail the loop took 85 to 90 us to resume, and nothing re-armed the
+       start-up hold.
+     - degrades margin (reliability)
+     - The por cell watches x1 and x2 with out-of-window detectors and re-arms the hold, which
+       returns both to VCM.
+     - recovery bench (four cases, either integrator at either rail), a row of the project's own
+       configuration at 50 us
+   * - R14
+     - The pending list said that the SNDR row waited for the model, though the noise alone capped
+       the tone near 57.7 dB.
+     - cosmetic (truth of the list)
+     - The sndr reason names the measured noise and the ceiling it allows.
+     - signoff/pending
+   * - R15
+     - The integrators bench printed Z at exactly 1.1000 V because the hold forced it, so a failed
+       input search could not show.
+     - cosmetic
+     - The bench prints the current left in the hold after its search beside the Z level.
+     - integrators bench (int1_held_na, int2_held_na)
+   * - R16
+     - int1's output devices gave 9.62 uV, and more area or degeneration would load or starve the X
+       loop.
+     - blocks noise
+     - int1 has its own cell with R1 = R2 = 25 kOhm and C1 = 312 pF, 352 um2 NMOS drivers,
+       degenerated PMOS sources and tails of 25 uA a pair. The X step then needed a higher output
+       idle, so the group reads 1.49 uV against 1.1.
+     - noise bench shares, startup and channel rows, dac_edge
+   * - R17
+     - Rx does not fall with R1, so R1 = 25 kOhm would have raised int1's loss fourfold.
+     - blocks int1_gain and int1_pole
+     - Both sides of int1's mirror are cascoded, so n sees the cascode's output resistance. Rx/R1
+       reads 0.050 to 0.098 % against the 0.2 % line.
+     - integrators bench (int1_rx_pct, int2_rx_pct) at every corner
+   * - R18
+     - The mirror's referred noise does not follow tail current, and area or drop alone has a cost
+       at p or at the X-side pair device.
+     - blocks noise
+     - The mirror is 720 um2 a side over 0.27 V of drop with a bypassed foot and a cascode. It gives
+       0.75 uV against its 0.6 uV line, paid for by other groups. Its p pole and the X-side device's
+       floor were not shown in a block bench at this stage.
+     - noise bench shares; the block bench for the p pole is not built
+   * - R19
+     - The amplifier's pairs had a floor near 1.05 uV at their area.
+     - degrades margin
+     - Pairs of 40000 um2 a device at 12.5 uA, paid for by a class AB X and Z stage.
+     - noise bench shares (0.79 uV), ia_step and idd rows
+   * - R20
+     - The 320-cycle channel transient missed its 4 CPU minutes at slow_cold, and trtol = 12 was
+       never compared with the default.
+     - degrades CI time
+     - CPU_FIX_TEXT
+     - channel bench logs in CI, and the comparison in the notes on the channel
+   * - R21
+     - The leaf schematics are a grid of devices joined by labels, so xschem shows no circuit.
+     - cosmetic (style)
+     - Answered in the datasheet stage, which is not built yet.
+     - datasheet figures (not built yet)
    * - S1
      - int1's odd-order X compression (2 % at 0.6 V) leaves equal gains at REFP and REFN, so k = 0,
        yet gives -67 dBc HD3 at the 12.5 mV tone. A model without a cubic term prints 70 dB for a

@@ -93,3 +93,12 @@ int1 with its junctions tracked within 50 mV past the first tenth of each period
 DAC, and reads 90 mV with the 40 ns edge. The lever is in int1's cell: a tail current that charges its own wells faster than the
 shaped common mode moves (2 uA into 0.3 pF is 6.7 mV/ns against 0.35 V over a 40 ns edge), or
 smaller wells. The dac_edge row stays missed until that int1 is in place.
+
+## Shaping removed
+With int1's own cell, Y2A carries a 400 um2 pair device, and the shaping resistor charged that as
+well as its own capacitor, so the 40 ns edge took about 100 ns and int1's X trailed it by 100 to
+136 mV at a tenth of a period (startup bench, tt, 78 us against 50 us). The X stage of the new
+cell follows the unshaped 0.7 V step within 50 mV by 98 ns at every corner, and shaped edges of
+2.5 to 10 kOhm into 0.5 to 1 pF left the residue as it was (dac_edge, tt, 44 to 45 uV against
+43 uV unshaped). The DAC therefore switches REFP and REFN straight onto Y2A again, with the
+first-cut gates. The residue and the dac_edge row are covered in the notes on ddcc_int1.

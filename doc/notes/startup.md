@@ -23,14 +23,14 @@ is driven by rstb, so it is switched off once the hold is released and the cell 
 from AVDD at fast_hot. The released state is also the only DC solution with VCM up, so the channel
 benches that start from .ic find the switches open.
 
-## What still holds settle_us above 50 us
-With the hold in place the startup bench reads 80.0 us (the run length) at tt and 79.0 us at
-fast_hot, and no longer for windup. Every failing point after 45 us lies between 0.10 and 0.17 of
-a period after a DAC edge, where int1's X still trails its 0.7 V step by 50 to 127 mV (about 40 ns of exponential
-tail). The same tail gives x_track_mv above 50 mV in the channel bench, so it belongs to the
-ddcc_int X loop. If the first fifth of each period were left out instead, the bench would settle at
-33.0 us (tt) and 23.2 us (fast_hot), set then by VA - VCM, which overshoots to 0.250 V near 43 us
-at tt while the amplifier bias settles.
+## X tracking after a DAC edge
+With the hold in place the startup bench read 80.0 us (the run length) at tt and 79.0 us at
+fast_hot, no longer for windup. Every failing point after 45 us lay between 0.10 and 0.17 of a
+period after a DAC edge, where int1's X still trailed its 0.7 V step by 50 to 127 mV. The same
+tail gave x_track_mv above 50 mV in the channel bench. With int1's own cell the bench read 78 us
+at tt for the same reason. The X stage of that cell was reworked (see the notes on ddcc_int1),
+and the bench now settles at 5.69, 5.31 and 2.32 us at tt, slow_cold and fast_hot (schematic),
+set by VA reaching its target after the hold lets go.
 
 ## Rail states after an overload
 A lossless integrator has no operating point inside its range, and once one sits at a rail the
@@ -77,5 +77,5 @@ narrowest margin is 0.18 V between the lower trip at fast_hot and x2's normal sw
 
 The leakage of the por into each Z at the edge of the normal swing is printed by the recovery bench
 from two more por cells with their Z pins held at VCM ± 0.1 V and VCM ± 0.3 V. It was 1.2 to 1.35 pA
-at tt and LEAK_FAST_HOT at fast_hot, against 0.01 % of R2's current there (100 pA for int1 and int2
-as built, 0.1 V over 100 kOhm and 0.3 V over 300 kOhm, and 400 pA for an int1 at 25 kOhm).
+at tt, against 0.01 % of R2's current there (400 pA for int1, 0.1 V over 25 kOhm, and 100 pA for
+int2, 0.3 V over 300 kOhm).
