@@ -29,7 +29,7 @@ devices += [
 ]
 
 # output sinks
-for output, count in [("IB_AMP", 5), ("IB_INT1", 3), ("IB_INT2", 3)]:
+for output, count in [("IB_AMP", 5), ("IB_INT1", 3), ("IB_INT2", 4)]:
     source = f"{output.lower()}_source"
     devices += [
         nmos(f"MCAS_{output}", output, "IBIAS", source, "AVSS", units(count, CASCODE_W),

@@ -28,7 +28,7 @@ periods while the output devices' noise is referred through a quarter of the fir
 
 ddcc_int (int2) has degenerated pairs (six 50 kOhm rppd units a side, in the pair's own well) and
 a class AB X and Z stage whose floating pair sets the idle at 4 IB. Its R1 = R2 = 300 kOhm and
-C2 = 13 pF. Both integrators run on IB = 3 uA, and in each the Z branch shares both gates with X,
+C2 = 13 pF. int1 runs on IB = 3 uA and int2 on 4 uA, and in each the Z branch shares both gates with X,
 so Z copies both halves of the X current.
 
 The noise budget of the architecture is printed by the noise bench group by group. At tt
@@ -62,7 +62,7 @@ Y2. The NMOS of each gate carries REFN alone, so it is sized for equal settling 
 CLK enters the channel through 1 kOhm and 0.5 pF, as an input pin's protection would, and the
 comparator sees it about 0.5 ns later.
 
-The bias block mirrors IBIAS into cascoded NMOS sinks of 5, 3 and 3 uA, with its cascode gate
+The bias block mirrors IBIAS into cascoded NMOS sinks of 5, 3 and 4 uA, with its cascode gate
 taken from IBIAS itself.
 
 ## Start-up
@@ -78,7 +78,7 @@ an overload.
 
 | item | plan | built | reason |
 |---|---|---|---|
-| IB_INT2 | 1 uA | 3 uA | int2's X loop needed 300 ns to follow a DAC edge on 1 uA, and x_track_mv read 65 mV |
+| IB_INT2 | 1 uA | 4 uA | int2's X loop needed 300 ns to follow a DAC edge on 1 uA, and at 3 uA it tracked only within 56 mV at ff, 105 C with slow passives |
 | ddcc_amp tails | 6 uA | 25 uA | thermal noise of the pairs |
 | ddcc_amp pair devices | near 900 um2 | 40000 um2 | flicker of the pairs, within the noise row |
 | ddcc_amp output devices | class A | class AB at IB/2 idle | the class A branches spent 130 uA that the pairs needed |

@@ -46,3 +46,19 @@ reads 110.5 mV. int1 gives 110.5, 89.7 and 64.7 mV at -20, 0 and +20 mV, int2 37
 38.9 mV (it gave up to 26 mV without the junctions). int1's tails must follow the 0.35 V common-mode
 step of each DAC edge, which their 2 uA cannot do in the first tenth of a period (see the notes on
 the DAC). The three runs took 322, 410 and 325 s of CPU, against 194 to 211 s before.
+
+## int2 at ff, 105 C with slow passives
+The first run of the corner crossings (doc/crossings.md) found the startup row at 59.5 us and the
+recovery row at 62.6 us at ff, 3.6 V, 105 C with wcs resistors and capacitors. In both, int2's X
+was 51 to 56 mV off at a tenth of a period after a DAC edge, from 36.8 to 41.2 mV at the three
+sign-off corners. With IB_INT2 at 4 uA the same startup deck settles at 2.8 us, with int2 within
+36.2 mV, and the recovery deck reads 22.4 us. int2 now draws about 12 uA more.
+
+## Pivot tolerance at low temperature
+Two crossing runs at ss, -40 C with bcs passives stopped: dac_edge with 'timestep too small' on
+avdd, and one recovery case whose transient operating point failed. A profile of 20 us of the
+channel deck showed why slow_cold runs took twice the CPU of tt. The iteration and timepoint
+counts were the same, but the matrix factorisation took 13.1 s against 2.5 s, because pivots
+fell under the default pivtol and Sparse reordered on every step. With pivtol = 1e-16 in the
+sign-off options the same deck takes the same 15285 iterations and 1004 rejected timepoints, the
+factorisation drops to 2.2 to 2.8 s, and both stopped crossing runs complete.

@@ -68,7 +68,26 @@ every variant tried, and the second difference weighs that by the loop's transit
 
 The last two rows are from the dac_edge and startup decks of build/i2 rerun with the capacitor
 changed in their cell netlist. CT (from Y2 to the signal tail) moves the mean residue by about
-4 ns per pF but leaves its change with VA nearly as it is. The pair wells on the tails and the
-kick of the signal tail into VA through the Y3 device's gate capacitance (14 mV at each edge,
-recovered by the amplifier in about 100 ns) both depend on the common mode of the signal pair,
-which moves with VA. That change, not the mean, is what the next attempt has to remove.
+4 ns per pF but leaves its change with VA nearly as it is.
+
+Further variants of the installed cell, each from the same dac_edge deck at tt with its cell
+netlist changed:
+
+| variant | r at -20, 0, +20 mV (ns) | curvature_uv |
+|---|---|---|
+| installed | 3.34, 1.33, 1.90 | 10.5 |
+| VA from an ideal source in place of the amplifier | 3.08, 1.25, 1.67 | 7.1 |
+| MNO source resistor 1 kOhm in place of 3 kOhm | 2.50, 0.75, 1.00 | 14.4 |
+| output idle 8 IB in place of 16/3 IB | 3.12, 1.24, 2.02 | 13.7 |
+| MNO 1.5 times as wide (stack scaled with it) | 2.93, 1.30, 3.07 | 24.0 |
+| the same with CT 0.4 pF | 1.01, -0.42, 1.29 | 57.5 |
+| MNO twice as wide (stack scaled with it) | 2.37, 2.86, 4.00 | -52.6 |
+
+The amplifier's share is small, since an ideal VA changes the residue by 0.1 to 0.3 ns. The
+residue at 0 mV sits 0.6 to 1.8 ns below the mean of the two outer points in most variants, and
+the size of the NMOS driver tilts the outer points against each other. At 0 mV the edges swing
+the X current symmetrically through the class AB crossover (about 14 uA each way), while at
+±20 mV they run from 22 uA on one side to 6 uA on the other. So the residue follows where the
+swing sits on the class AB curve, and n has to move 0.18 V for a step at -20 mV against 0.06 V at
++20 mV (operating point of int1 alone, tt). A stage whose drive at n does not depend on the
+output current that much, or a smaller X current swing per edge, is the lever left.
