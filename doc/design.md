@@ -32,20 +32,20 @@ C2 = 13 pF. int1 runs on IB = 3 uA and int2 on 4 uA, and in each the Z branch sh
 so Z copies both halves of the X current.
 
 The noise budget of the architecture is printed by the noise bench group by group. At tt
-(schematic, the CI run that the README quotes):
+(schematic, CI_RUN_NOTE):
 
 | group | measured (uV) | allocated (uV) |
 |---|---|---|
-| amplifier pairs | NOISE_amp_pairs | 0.85 |
-| amplifier output devices | NOISE_amp_output | 0.8 |
-| amplifier R1a and R2a | NOISE_amp_r1a_r2a | 0.62 |
-| int1 output devices | NOISE_int1_output | 1.1 |
-| int1 mirror | NOISE_int1_mirror | 0.6 |
-| int1 class AB bias currents at n | NOISE_int1_class_ab | 0.5 |
-| int1 pair devices | NOISE_int1_pairs | 0.5 |
-| int1 resistors | NOISE_int1_resistors | 0.7 |
-| the rest | NOISE_rest | 0.5 |
-| total | NOISE_vn | 2.15 (limit 2.5) |
+| amplifier pairs | 0.79 | 0.85 |
+| amplifier output devices | 0.60 | 0.8 |
+| amplifier R1a and R2a | 0.62 | 0.62 |
+| int1 output devices | 1.49 | 1.1 |
+| int1 mirror | 0.75 | 0.6 |
+| int1 class AB bias currents at n | 0.25 | 0.5 |
+| int1 pair devices | 0.48 | 0.5 |
+| int1 resistors | 0.59 | 0.7 |
+| the rest | 0.47 | 0.5 |
+| total | 2.24 | 2.15 (limit 2.5) |
 
 int1's output devices run over their line, because the X step at a tenth of a period needs their
 present idle, and the groups under their lines pay for it.
