@@ -62,3 +62,18 @@ counts were the same, but the matrix factorisation took 13.1 s against 2.5 s, be
 fell under the default pivtol and Sparse reordered on every step. With pivtol = 1e-16 in the
 sign-off options the same deck takes the same 15285 iterations and 1004 rejected timepoints, the
 factorisation drops to 2.2 to 2.8 s, and both stopped crossing runs complete.
+
+## trtol against the default
+The sign-off options run every transient with trtol = 12. One channel run at tt with the default
+trtol (7) was compared with trtol = 12 on the same netlist (the design at commit e0a21e7,
+schematic, decks of `signoff sim signoff/kitad.toml channel --corner tt` rerun by hand with the
+option changed):
+
+| input | mean, trtol 12 | mean, default | worst X tracking (mV), trtol 12 | default | CPU (s), trtol 12 | default |
+|---|---|---|---|---|---|---|
+| -20 mV | -0.5800 | -0.5800 | 36.82 | 36.49 | 266 | 309 |
+| 0 mV | 0.0000 | 0.0000 | 37.99 | 37.63 | 345 | 634 |
+| +20 mV | +0.5867 | +0.5867 | 38.58 | 38.24 | 284 | 344 |
+
+The means agree exactly and x_track_mv within 0.4 mV. The CPU figures were taken while other runs
+shared the machine, so they vary by up to a third between runs of the same deck.
