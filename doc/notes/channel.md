@@ -77,3 +77,11 @@ option changed):
 
 The means agree exactly and x_track_mv within 0.4 mV. The CPU figures were taken while other runs
 shared the machine, so they vary by up to a third between runs of the same deck.
+
+## Node shunt
+The second crossing run, with the new pivot tolerance, stopped three decks with 'timestep too
+small': startup at ff, 3.0 V, 105 C during the supply ramp (node avdd), and recovery at ss, -40 C
+with both passive corners (int2's R1 chain and the amplifier's class AB stack). gmin = 1e-11 and
+itl4 = 40 did not help, and abstol = 1e-11 moved the stop to another node. rshunt = 1e11 in the
+sign-off options let all of them run through (startup 0 us, recovery 15.9 us at ss, -40 C, 3.6 V),
+and it puts 10 pA at 1 V on each node, against the 4 uA through int1's R2 at 0.1 V.
