@@ -31,11 +31,13 @@ save avdd vcm xchan.xmod.xpor.rst inp inn xchan.va xchan.xamp.x xchan.xmod.x1 xc
 + xchan.xmod.xint1.x xchan.xmod.xint2.x vleak1#branch vleak2#branch vleak3#branch vleak4#branch
 
 * 64 us from each rail state
+* A 20 ns step limit stopped the int1_high case at tt with 'timestep too small' on avdd at 12.7 us
+* under the sign-off options, so this bench steps by at most 10 ns.
 set cases = ( int1_high int1_low int2_high int2_low )
 foreach index 0 1 2 3
   alterparam rail_case=$index
   reset
-  tran 20n 64u
+  tran 10n 64u
   rusage trantime
   if $index eq 0
     meas tran leak1 find i(vleak1) at=60u

@@ -13,7 +13,7 @@ capacitor. All analog devices are sg13_hv MOS on one 3.0 to 3.6 V supply, over -
   |                                      |                                           |
 +--------+ INP +-----------+ VA +--------+----+  x1  +-------------+  x2  +-----------+
 | bridge |---->| amplifier |--->| int1  Y3 Y2 |----->| int2  Y3 Y2 |----->| StrongARM |--+-> DOUT
-| 4 x 5k | INN | ddcc_amp  |    | ddcc_int    |      | ddcc_int    |      | SR latch  |  |  (DVDD level)
+| 4 x 5k | INN | ddcc_amp  |    | ddcc_int1   |      | ddcc_int    |      | SR latch  |  |  (DVDD level)
 +--------+---->| R1a, R2a  |    | R1, R2, C1  |      | R1, R2, C2  |      +-----------+  |
                +-----^-----+    +------^------+      +------^------+                     |
                      |                 | Y2                 | Y2     +-----------+       |
@@ -31,6 +31,7 @@ integrator uses the same Y1 loop to cancel its own loss, because R1 = R2 puts it
 | block | kind | file | ports |
 |---|---|---|---|
 | ddcc_amp | xschem leaf cell | xschem/ddcc_amp.py, .sch | Y1 Y2 Y3 X Z IB AVDD AVSS |
+| ddcc_int1 | xschem leaf cell | xschem/ddcc_int1.py, .sch | Y1 Y2 Y3 X Z IB AVDD AVSS |
 | ddcc_int | xschem leaf cell | xschem/ddcc_int.py, .sch | Y1 Y2 Y3 X Z IB AVDD AVSS |
 | comparator | xschem leaf cell | xschem/comparator.py, .sch | INP INN CLK D DB DOUT AVDD AVSS DVDD |
 | dac | xschem leaf cell | xschem/dac.py, .sch | D DB REFP REFN Y2A Y2B AVDD AVSS |
@@ -114,6 +115,7 @@ before the run.
 ```
 make sim     # the channel at typical at -20, 0 and +20 mV, with the three bitstream means
 make test    # pytest on the measurements, then signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench at the corner crossings, written to doc/crossings.md
 ```
 
 `make` alone netlists the leaf cells from their xschem schematics into build/. CI runs `.ci/run`,
