@@ -159,7 +159,10 @@ unless the row names another run.
      - The 320-cycle channel transient missed its 4 CPU minutes at slow_cold, and trtol = 12 was
        never compared with the default.
      - degrades CI time
-     - CPU_FIX_TEXT
+     - The pivot tolerance is 1e-16, which removes the extra factorisation time at slow_cold, and
+       trtol 12 was compared with the default at tt (means equal, x_track_mv within 0.4 mV). A
+       transient still takes 264 to 326 s of CPU in the CI run, so the budget stays in the pending
+       list.
      - channel bench logs in CI, and the comparison in the notes on the channel
    * - R21
      - The leaf schematics are a grid of devices joined by labels, so xschem shows no circuit.

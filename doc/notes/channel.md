@@ -85,3 +85,25 @@ with both passive corners (int2's R1 chain and the amplifier's class AB stack). 
 itl4 = 40 did not help, and abstol = 1e-11 moved the stop to another node. rshunt = 1e11 in the
 sign-off options let all of them run through (startup 0 us, recovery 15.9 us at ss, -40 C, 3.6 V),
 and it puts 10 pA at 1 V on each node, against the 4 uA through int1's R2 at 0.1 V.
+
+## Run time of the channel bench
+Each of the channel bench's three 320-cycle transients should take at most 240 s of CPU (the
+transient analysis time that the deck prints) at every corner. Three changes were tried.
+
+| attempt | tt (s) | slow_cold (s) | fast_hot (s) | kept |
+|---|---|---|---|---|
+| none, int1's first cell (three runs at once on the shared machine) | 282 to 311 | 509 to 590 | 277 to 337 | |
+| bias chains of equal rppd units as one rppd with bends each (237 to 149 rppd instances), same cells | 226 to 247 | 438 to 523 | 236 to 249 | no |
+| `.option klu` on the channel deck | 199 to 259 at all corners | | | no |
+| pivtol = 1e-16 in the sign-off options, the present cells (CI run) | 264 to 317 | 264 to 326 | 267 to 316 | yes |
+
+The bends kept every chain's resistance within 60 ppm and the means unchanged, but with the pivot
+change four slow_cold runs of the channel stopped with 'timestep too small', so they were left
+out. KLU failed the operating point in 6 of 18 transients, and in every run of tt at 0 mV. The
+pivot tolerance removes the extra factorisation time at slow_cold (see above), and the three
+corners now cost about the same. A longer step limit (50 ns) saved 4 % of the iterations and
+was not kept.
+
+What is left is device evaluation, three quarters of a run, and a fifth of the time points are
+rejected for truncation error. The CI run uses all eight cores at once, which alone adds up to a
+third to each figure. The budget stays open in the pending list.
