@@ -161,7 +161,7 @@ unless the row names another run.
      - degrades CI time
      - The pivot tolerance is 1e-16, which removes the extra factorisation time at slow_cold, and
        trtol 12 was compared with the default at tt (means equal, x_track_mv within 0.4 mV). A
-       transient still takes 264 to 326 s of CPU in the CI run, so the budget stays in the pending
+       transient still takes 264 to 439 s of CPU in the CI runs, so the budget stays in the pending
        list.
      - channel bench logs in CI, and the comparison in the notes on the channel
    * - R21

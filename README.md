@@ -62,47 +62,64 @@ beside the device.
 ## Results
 
 Every figure below comes from the schematic (leaf cells netlisted from xschem with estimated
-wire loads, levels above as SPICE), from one CI run of `make test` on a clean clone on
-2026-12-25, whose `signoff run signoff/kitad.toml` ended in SIGNOFF OPEN with both planted faults
-caught. No figure comes from the model or from an extracted layout yet. The worst value over the
-corners that each row names is given, with its corner.
+wire loads, levels above as SPICE), from one CI run of `make test` on a clean clone of commit
+f7bf779 on 2026-12-25, whose `signoff run signoff/kitad.toml` ended in SIGNOFF OPEN with both
+planted faults caught. No figure comes from the model or from an extracted layout yet. The worst
+value over the corners that each row names is given, with its corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -3.48 to +4.04 mV | tt | met |
-| cmrr, worst of 30 samples | ≥ 66 dB (stretch 75) | 106.1 dB | tt | met, stretch met |
-| int1_gain | ≥ 40 dB | 52.3 dB | fast_hot | met |
-| int2_gain | ≥ 40 dB | 62.5 dB | fast_hot | met |
-| int1_pole | ≤ 0.01 | 0.0024 | fast_hot | met |
+| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -0.89 to +0.84 mV | tt | met |
+| cmrr, worst of 30 samples | ≥ 66 dB (stretch 75) | 106.8 dB | tt | met, stretch met |
+| int1_gain | ≥ 40 dB | 60.1 dB | fast_hot | met |
+| int2_gain | ≥ 40 dB | 62.4 dB | fast_hot | met |
+| int1_pole | ≤ 0.01 | 0.00099 | fast_hot | met |
 | int2_pole | ≤ 0.01 | 0.00075 | fast_hot | met |
-| noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 11.56 uV rms | tt | missed, pending |
-| idd at 3.3 V and 27 C | ≤ 0.3 mA | 0.250 mA | fast_hot | met |
-| converts | ≤ 0.06 | 0.0219 | tt | met |
-| monotonic | ≥ 0.0066 | 0.58 | all three | met |
-| no_clip | ≤ 50 mV | 27.9 mV | fast_hot | met |
-| ia_stable | ≤ 1 % | 0.51 % | tt | met |
-| startup | ≤ 50 us | 11.5 us | fast_hot | met |
+| noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | met |
+| idd at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | met |
+| converts | ≤ 0.06 | 0.0086 | tt | met |
+| monotonic | ≥ 0.0066 | 0.573 | tt | met |
+| no_clip | ≤ 50 mV | 40.7 mV | fast_hot | met |
+| ia_stable | ≤ 1 % | 0.60 % | fast_hot | met |
+| startup | ≤ 50 us | 5.64 us | tt | met |
+| dac_edge (project row) | within ±8 uV | 13.5 uV | fast_hot | missed, pending |
+| recovery (project row) | ≤ 50 us | 18.2 us | slow_cold | met |
 | sndr, agreement, decimator, flow | | not built | | pending |
 
-At tt the 300-cycle bitstream means are -0.5933, -0.0133 and +0.5667 at -20, 0 and +20 mV,
-against -0.5714, 0 and +0.5714 for a full scale of 35 mV. Of the 11.56 uV of noise, int1 gives
-11.30 uV and the amplifier's four output devices 1.71 uV, which is 2.2 % of the noise power. The
-amplifier's devices together make up the remaining 2.4 uV of that run, so the row cannot pass
-until int1's flicker is removed. The
-attempts so far are kept in the design notes on noise.
+At tt the 300-cycle bitstream means are -0.5800, +0.0067 and +0.5800 at -20, 0 and +20 mV, against
+-0.5714, 0 and +0.5714 for a full scale of 35 mV. The noise bench prints the split of the 2.24 uV
+by the groups of the noise budget:
+
+| group | uV rms | share of the power |
+|---|---|---|
+| amplifier pairs | 0.79 | 12.6 % |
+| amplifier output devices | 0.60 | 7.2 % |
+| amplifier R1a and R2a | 0.62 | 7.6 % |
+| int1 output devices | 1.49 | 44.0 % |
+| int1 mirror | 0.75 | 11.3 % |
+| int1 class AB bias currents at n | 0.25 | 1.3 % |
+| int1 pair devices | 0.48 | 4.7 % |
+| int1 resistors | 0.59 | 7.0 % |
+| the rest | 0.47 | 4.5 % |
+
+With 2.24 uV of noise in the band, the 12.5 mV tone (8.84 mV rms) can reach at most 71.9 dB
+before quantisation and distortion, against the 68 dB of the SNDR row. The SNDR row itself waits
+for the model. The dac_edge row is missed because int1's rise-to-fall residue changes by about
+1.8 ns with VA. The attempts are kept in the design notes on ddcc_int1.
 
 ![Channel at tt, +20 mV](doc/plots/channel_tt_p20.png)
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
 Both plots come from the same CI run and are written by doc/plots/make_plots.py (which needs
-matplotlib). In the start-up plot the integrators are held at VCM until 27 us, and VA shows the
-kick of each DAC edge through int1's input pair, under 50 mV.
+matplotlib). In the start-up plot the integrators are held at VCM until the hold lets go, and VA
+shows the kick of each DAC edge through int1's input pair.
 
-In the same run a 320-cycle channel transient took 194 to 211 s of CPU at tt and 210 to 221 s at
-fast_hot, inside the budget of 4 CPU minutes, but 323 to 364 s at slow_cold, which is listed as
-open. The whole CI run took 19 minutes of wall time on 8 cores (49 CPU minutes), of which the
-signoff rows took 17 minutes and the two planted faults 2 minutes.
+In the same run a 320-cycle channel transient took 271 to 419 s of CPU at tt, 273 to 439 s at slow_cold
+and 276 to 408 s at fast_hot, over the budget of 4 CPU minutes, which is listed as open. The first transient at each corner
+ran while simulations outside CI shared the machine, and the later two took 270 to 291 s. The
+whole CI run took 19 minutes of wall time on 8 cores. The corner crossings, run once outside CI, are in
+doc/crossings.md.
 
 ## Building and testing
 

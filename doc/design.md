@@ -32,7 +32,7 @@ C2 = 13 pF. int1 runs on IB = 3 uA and int2 on 4 uA, and in each the Z branch sh
 so Z copies both halves of the X current.
 
 The noise budget of the architecture is printed by the noise bench group by group. At tt
-(schematic, CI_RUN_NOTE):
+(schematic, from the CI run that the README quotes):
 
 | group | measured (uV) | allocated (uV) |
 |---|---|---|

@@ -66,7 +66,7 @@ factorisation drops to 2.2 to 2.8 s, and both stopped crossing runs complete.
 ## trtol against the default
 The sign-off options run every transient with trtol = 12. One channel run at tt with the default
 trtol (7) was compared with trtol = 12 on the same netlist (the design at commit e0a21e7,
-schematic, decks of `signoff sim signoff/kitad.toml channel --corner tt` rerun by hand with the
+schematic, decks of `signoff sim signoff/kitad.toml channel --corner tt` rerun with the
 option changed):
 
 | input | mean, trtol 12 | mean, default | worst X tracking (mV), trtol 12 | default | CPU (s), trtol 12 | default |
@@ -95,7 +95,10 @@ transient analysis time that the deck prints) at every corner. Three changes wer
 | none, int1's first cell (three runs at once on the shared machine) | 282 to 311 | 509 to 590 | 277 to 337 | |
 | bias chains of equal rppd units as one rppd with bends each (237 to 149 rppd instances), same cells | 226 to 247 | 438 to 523 | 236 to 249 | no |
 | `.option klu` on the channel deck | 199 to 259 at all corners | | | no |
-| pivtol = 1e-16 in the sign-off options, the present cells (CI run) | 264 to 317 | 264 to 326 | 267 to 316 | yes |
+| pivtol = 1e-16 in the sign-off options, the present cells (CI run at commit b392f84) | 264 to 317 | 264 to 326 | 267 to 316 | yes |
+
+In the CI run at commit f7bf779 the transients took 270 to 439 s, the first one at each corner
+while simulations outside CI shared the machine.
 
 The bends kept every chain's resistance within 60 ppm and the means unchanged, but with the pivot
 change four slow_cold runs of the channel stopped with 'timestep too small', so they were left

@@ -8,18 +8,21 @@ pairs are 400/1 um (40 fingers) on tails of 25/3 IB each (25 uA at IB = 3 uA), d
 AB X and Z branches use 88/4 um NMOS drivers and 64/2 um PMOS sources over 12.5 kOhm. R1 and R2
 are 25 kOhm and C1 is 312 pF, so tau1 stays at 8 clock periods.
 
-| figure | tt | slow_cold | fast_hot | run |
+| figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| int1 gain (dB) | 64.2 | 66.0 | 60.1 | integrators, build/i2 |
-| pole ratio | 6.2e-4 | 5.0e-4 | 9.8e-4 | integrators, build/i2 |
-| Rx/R1 (%) | 0.062 | 0.050 | 0.098 | integrators, build/i2 |
-| cell supply current (uA) | 96.7 | 95.7 | 97.6 | integrators, build/i2 |
-| startup settle_us | 5.69 | 5.31 | 2.32 | startup, build/i2 |
+| int1 gain (dB) | 64.0 | 65.8 | 60.1 | integrators |
+| pole ratio | 6.3e-4 | 5.1e-4 | 9.9e-4 | integrators |
+| Rx/R1 (%) | 0.062 | 0.050 | 0.098 | integrators |
+| cell supply current (uA) | 96.7 | 95.7 | 97.6 | integrators |
+| startup settle_us | 5.64 | 5.23 | 2.27 | startup |
 
-All figures are from the schematic, with the signoff sim command run in a work tree of this
-design as `signoff sim signoff/kitad.toml integrators startup --corner tt,slow_cold,fast_hot`.
+All figures are from the schematic, in the CI run that the README quotes.
 
 ## X settling after a DAC edge
+The block benches named in this section (int1 alone with a square wave on Y2 and Z held at VCM,
+the same with one step after a long stay at one DAC level, and an AC run with the loop broken at
+MPX's gate) were run outside CI at tt, slow_cold and fast_hot and are not kept in the project.
+
 With the cell as first built (CF 1 pF, CO 5.4 pF, output idle 8/3 IB) and the 40 ns DAC edge,
 the startup bench read 78 us at tt against 50 us. From 45 us on, every failing point lay 0.10 to
 0.15 of a period after a DAC edge, with int1's X 100 to 136 mV off. Two causes showed up.
@@ -46,12 +49,11 @@ shaped DAC edges (2.5 to 10 kOhm) all did worse or no better.
 What worked is a higher idle in the output branches. MPSN now feeds 2/3 IB into the VBN stack, so
 the branches idle at 16/3 IB and MNO no longer turns off on a full step. With CF at 5.4 pF and CO
 at 10.8 pF the long-stay bench reads 26, 30 and 21 mV at tt, slow_cold and fast_hot, and the
-startup bench passes at every corner (table above). The cell draws about 17 uA more, and the
-channel's supply current is 0.231 mA at tt (supply bench, build/i2).
+startup bench passes at every corner (table above). The cell draws about 17 uA more.
 
 ## Noise after the idle change
 The higher idle raised the output devices' share (int1_output from 1.07 to 1.49 uV) and the noise
-bench now reads 2.24 uV at tt against 2.5 uV (build/i2n, schematic). See the notes on noise for
+bench now reads 2.24 uV at tt against 2.5 uV (schematic). See the notes on noise for
 the split.
 
 ## Rise-to-fall residue of the DAC edge
@@ -66,8 +68,8 @@ every variant tried, and the second difference weighs that by the loop's transit
 | CF 5.4 pF, CO 10.8 pF, idle 16/3 IB, CT 0.4 pF | 1.40, -0.38, 0.10 | 43.2, 39.6, 41.1 | met |
 | the same without CT (installed) | 3.34, 1.33, 1.90 | 10.5, 0.7, 13.5 | met |
 
-The last two rows are from the dac_edge and startup decks of build/i2 rerun with the capacitor
-changed in their cell netlist. CT (from Y2 to the signal tail) moves the mean residue by about
+The last two rows are from the same dac_edge and startup decks rerun with the capacitor changed
+in their cell netlist. CT (from Y2 to the signal tail) moves the mean residue by about
 4 ns per pF but leaves its change with VA nearly as it is.
 
 Further variants of the installed cell, each from the same dac_edge deck at tt with its cell

@@ -15,7 +15,7 @@ from .noise at tt. Every attempt here was measured with the noise bench
 
 The study variant met the integrator gain and pole rows but missed the X settling that no_clip
 needs (46 mV at 98 ns after a DAC edge, ringing near 12 MHz), so it was not installed. Attempt 4
-is the merged cells at build/tt1, and attempt 5 is build/i2n.
+was run on commit f2a569a, and attempt 5 is the CI run that the README quotes.
 
 ## Split by group
 The noise bench prints each group of the budget in the architecture's noise table. Attempt 5 at
