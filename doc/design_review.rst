@@ -161,8 +161,8 @@ unless the row names another run.
      - degrades CI time
      - The pivot tolerance is 1e-16, which removes the extra factorisation time at slow_cold, and
        trtol 12 was compared with the default at tt (means equal, x_track_mv within 0.4 mV). A
-       transient still takes 264 to 439 s of CPU in the CI runs, so the budget stays in the pending
-       list.
+       transient still takes 254 to 315 s of CPU in the last CI run, so the budget stays in the
+       pending list.
      - channel bench logs in CI, and the comparison in the notes on the channel
    * - R21
      - The leaf schematics are a grid of devices joined by labels, so xschem shows no circuit.

@@ -62,10 +62,11 @@ beside the device.
 ## Results
 
 Every figure below comes from the schematic (leaf cells netlisted from xschem with estimated
-wire loads, levels above as SPICE), from one CI run of `make test` on a clean clone of commit
-f7bf779 on 2026-12-25, whose `signoff run signoff/kitad.toml` ended in SIGNOFF OPEN with both
-planted faults caught. No figure comes from the model or from an extracted layout yet. The worst
-value over the corners that each row names is given, with its corner.
+wire loads, levels above as SPICE), from CI runs of `make test` on clean clones of commits
+f7bf779 and 810afff on 2026-12-25. Both gave the same figure for every row, and in both
+`signoff run signoff/kitad.toml` ended in SIGNOFF OPEN with both planted faults caught. No figure
+comes from the model or from an extracted layout yet. The worst value over the corners that each
+row names is given, with its corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -115,10 +116,10 @@ Both plots come from the same CI run and are written by doc/plots/make_plots.py 
 matplotlib). In the start-up plot the integrators are held at VCM until the hold lets go, and VA
 shows the kick of each DAC edge through int1's input pair.
 
-In the same run a 320-cycle channel transient took 271 to 419 s of CPU at tt, 273 to 439 s at slow_cold
-and 276 to 408 s at fast_hot, over the budget of 4 CPU minutes, which is listed as open. The first transient at each corner
-ran while simulations outside CI shared the machine, and the later two took 270 to 291 s. The
-whole CI run took 19 minutes of wall time on 8 cores. The corner crossings, run once outside CI, are in
+In the run of commit 810afff, with nothing else on the machine, a 320-cycle channel transient took
+254 to 312 s of CPU at tt, 257 to 315 s at slow_cold and 260 to 301 s at fast_hot, over the budget
+of 4 CPU minutes, which is listed as open. That whole CI run took 16 minutes of wall time on 8
+cores. The corner crossings, run once outside CI, are in
 doc/crossings.md.
 
 ## Building and testing

@@ -97,8 +97,7 @@ transient analysis time that the deck prints) at every corner. Three changes wer
 | `.option klu` on the channel deck | 199 to 259 at all corners | | | no |
 | pivtol = 1e-16 in the sign-off options, the present cells (CI run at commit b392f84) | 264 to 317 | 264 to 326 | 267 to 316 | yes |
 
-In the CI run at commit f7bf779 the transients took 270 to 439 s, the first one at each corner
-while simulations outside CI shared the machine.
+In the CI run of commit 810afff, with nothing else on the machine, they took 254 to 315 s.
 
 The bends kept every chain's resistance within 60 ppm and the means unchanged, but with the pivot
 change four slow_cold runs of the channel stopped with 'timestep too small', so they were left
