@@ -112,9 +112,9 @@ for the model. The dac_edge row is missed because int1's rise-to-fall residue ch
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
-Both plots come from the same CI run and are written by doc/plots/make_plots.py (which needs
-matplotlib). In the start-up plot the integrators are held at VCM until the hold lets go, and VA
-shows the kick of each DAC edge through int1's input pair.
+Both plots come from the CI run of commit f7bf779 and are written by doc/plots/make_plots.py
+(which needs matplotlib). In the start-up plot the integrators are held at VCM until the hold lets
+go, and VA shows the kick of each DAC edge through int1's input pair.
 
 In the run of commit 810afff, with nothing else on the machine, a 320-cycle channel transient took
 254 to 312 s of CPU at tt, 257 to 315 s at slow_cold and 260 to 301 s at fast_hot, over the budget
