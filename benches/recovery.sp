@@ -23,6 +23,12 @@ vleak3 leak3 vcm dc -0.1
 vleak4 leak4 vcm dc -0.3
 xleak_low vcm leak3 leak4 avdd 0 por
 
+* the same levels on bare nodes, so the simulator's node shunt drops out of the difference
+vbare1 bare1 vcm dc 0.1
+vbare2 bare2 vcm dc 0.3
+vbare3 bare3 vcm dc -0.1
+vbare4 bare4 vcm dc -0.3
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,13 +47,17 @@ foreach index 0 1 2 3
   rusage trantime
   if $index eq 0
     meas tran leak1 find i(vleak1) at=60u
+    meas tran bare1 find i(vbare1) at=60u
     meas tran leak2 find i(vleak2) at=60u
+    meas tran bare2 find i(vbare2) at=60u
     meas tran leak3 find i(vleak3) at=60u
+    meas tran bare3 find i(vbare3) at=60u
     meas tran leak4 find i(vleak4) at=60u
-    let int1_leak_high_pa = leak1 * 1e12
-    let int2_leak_high_pa = leak2 * 1e12
-    let int1_leak_low_pa = leak3 * 1e12
-    let int2_leak_low_pa = leak4 * 1e12
+    meas tran bare4 find i(vbare4) at=60u
+    let int1_leak_high_pa = (leak1 - bare1) * 1e12
+    let int2_leak_high_pa = (leak2 - bare2) * 1e12
+    let int1_leak_low_pa = (leak3 - bare3) * 1e12
+    let int2_leak_low_pa = (leak4 - bare4) * 1e12
     print int1_leak_high_pa int2_leak_high_pa int1_leak_low_pa int2_leak_low_pa
   end
   let hold = v(xchan.xmod.xpor.rst)

@@ -28,8 +28,8 @@ periods while the output devices' noise is referred through a quarter of the fir
 
 ddcc_int (int2) has degenerated pairs (six 50 kOhm rppd units a side, in the pair's own well) and
 a class AB X and Z stage whose floating pair sets the idle at 4 IB. Its R1 = R2 = 300 kOhm and
-C2 = 13 pF. int1 runs on IB = 3 uA and int2 on 4 uA, and in each the Z branch shares both gates with X,
-so Z copies both halves of the X current.
+C2 = 13 pF. int1 runs on IB = 3 uA and int2 on 4 uA, and in each the Z branch shares both gates
+with X, so Z copies both halves of the X current.
 
 The noise budget of the architecture is printed by the noise bench group by group. At tt
 (schematic, from the CI run that the README quotes):
