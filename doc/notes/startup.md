@@ -78,5 +78,9 @@ narrowest margin is 0.18 V between the lower trip at fast_hot and x2's normal sw
 The leakage of the por into each Z at the edge of the normal swing is printed by the recovery bench
 from two more por cells with their Z pins held at VCM ± 0.1 V and VCM ± 0.3 V, less the current that
 the same levels draw on bare nodes, which is the simulator's node shunt. It was 1.2 to 1.35 pA at tt
-before the shunt was added to the sign-off options, against 0.01 % of R2's current there (400 pA for int1, 0.1 V over 25 kOhm, and 100 pA for
-int2, 0.3 V over 300 kOhm).
+before the shunt was added to the sign-off options. With the shunt the bench prints 12 to 27 pA at
+tt and up to 35 pA at fast_hot (CI run of commit 24a42ef). The bare nodes take out only the shunt
+on the Z pins, not those on the por's inner nodes, so these figures are not the por's own leakage
+alone. Both are under
+0.01 % of R2's current there (400 pA for int1, 0.1 V over 25 kOhm, and 100 pA for int2, 0.3 V
+over 300 kOhm).
