@@ -8,11 +8,11 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists sim pytest test crossings clean
+.PHONY: all schematics netlists layout sim pytest test crossings clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
-netlists: $(CELLS:%=build/%.spice)
+netlists: $(CELLS:%=build/%.spice) build/int1.spice
 
 xschem/%.sch: xschem/%.py xschem/schematic.py
 	$(PYTHON) $<
@@ -25,6 +25,20 @@ build/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
 
+# int1's schematic for its layout: the DDCC cell and the hand-written level that draws round it
+build/int1.spice: build/ddcc_int1.spice spice/int1.sp
+	{ echo "* int1, joined by make from build/ddcc_int1.spice and spice/int1.sp"; \
+	  cat build/ddcc_int1.spice spice/int1.sp; } > $@
+
+# int1's layout, drawn by Magic from its script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/int1.gds
+build/layout/int1.gds: layout/int1.tcl layout/passives.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
 # main job: the channel at typical at -20, 0 and +20 mV
 sim: netlists
 	signoff sim signoff/kitad.toml channel --corner tt
@@ -33,7 +47,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on SIGNOFF FAIL and ERROR; OPEN lists what stands in signoff/pending
-test: netlists pytest
+test: netlists layout pytest
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

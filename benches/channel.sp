@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save dout dvdd xchan.xmod.x1 xchan.xmod.x2 xchan.va xchan.xmod.y2a xchan.xmod.y2b
-+ xchan.xmod.xint1.x xchan.xmod.xint2.x
++ xchan.xmod.xint1.xcore.x xchan.xmod.xint2.x
 
 * 320 cycles each
 foreach millivolts -20 0 20
@@ -23,7 +23,7 @@ foreach millivolts -20 0 20
   reset
   tran 20n 312.52u
   rusage trantime
-  let int1_x = v(xchan.xmod.xint1.x)
+  let int1_x = v(xchan.xmod.xint1.xcore.x)
   let int1_y1 = v(xchan.xmod.x1)
   let int1_y2 = v(xchan.xmod.y2a)
   let int1_y3 = v(xchan.va)

@@ -111,7 +111,7 @@ print int1_pole_ratio int2_pole_ratio
 * Rx/R1 from the X terminal at 0.1 Hz
 * X sits on R1 behind Rx, so v(x) falls short of Vy1 - Vy2 + Vy3 by Rx/(R1 + Rx), about Rx/R1.
 * Any gain error of the X follower lands in the same figure.
-let x1_ratio = v(xint1.x) / (v(out1) - v(dac1) + v(in1))
+let x1_ratio = v(xint1.xcore.x) / (v(out1) - v(dac1) + v(in1))
 let x2_ratio = v(xint2.x) / (v(out2) - v(dac2) + v(in2))
 let x1_loss = 100 * (1 - real(x1_ratio))
 let x2_loss = 100 * (1 - real(x2_ratio))

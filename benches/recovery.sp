@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save avdd vcm xchan.xmod.xpor.rst inp inn xchan.va xchan.xamp.x xchan.xmod.x1 xchan.xmod.x2 xchan.xmod.y2a xchan.xmod.y2b
-+ xchan.xmod.xint1.x xchan.xmod.xint2.x vleak1#branch vleak2#branch vleak3#branch vleak4#branch
++ xchan.xmod.xint1.xcore.x xchan.xmod.xint2.x vleak1#branch vleak2#branch vleak3#branch vleak4#branch
 
 * 64 us from each rail state
 * A 20 ns step limit stopped the int1_high case at tt with 'timestep too small' on avdd at 12.7 us
@@ -65,7 +65,7 @@ foreach index 0 1 2 3
   let amp_y1 = v(xchan.va)
   let amp_y2 = v(inn)
   let amp_y3 = v(inp)
-  let int1_x = v(xchan.xmod.xint1.x)
+  let int1_x = v(xchan.xmod.xint1.xcore.x)
   let int1_y1 = v(xchan.xmod.x1)
   let int1_y2 = v(xchan.xmod.y2a)
   let int1_y3 = v(xchan.va)

@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vcm inp inn xchan.va xchan.xamp.x xchan.xmod.x1 xchan.xmod.x2 xchan.xmod.y2a xchan.xmod.y2b
-+ xchan.xmod.xint1.x xchan.xmod.xint2.x
++ xchan.xmod.xint1.xcore.x xchan.xmod.xint2.x
 
 * ramp, then 80 us of conversion
 tran 20n 90u
@@ -53,7 +53,7 @@ let amp_x = v(xchan.xamp.x)
 let amp_y1 = v(xchan.va)
 let amp_y2 = v(inn)
 let amp_y3 = v(inp)
-let int1_x = v(xchan.xmod.xint1.x)
+let int1_x = v(xchan.xmod.xint1.xcore.x)
 let int1_y1 = v(xchan.xmod.x1)
 let int1_y2 = v(xchan.xmod.y2a)
 let int1_y3 = v(xchan.va)

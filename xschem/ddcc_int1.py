@@ -2,10 +2,11 @@
 """DDCC of the first integrator: low-noise pairs, mirror and class AB X and Z stage."""
 from pathlib import Path
 
-from schematic import chain as rppd_chain, cmim, nmos, pmos, well_junction, wire_load, write
+from schematic import chain as rppd_chain, cmim, nmos, pmos, write
 
 pins = [("Y1", "in"), ("Y2", "in"), ("Y3", "in"), ("X", "inout"), ("Z", "inout"),
-        ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout")]
+        ("IB", "inout"), ("AVDD", "inout"), ("AVSS", "inout"),
+        ("tail_signal", "inout"), ("tail_loop", "inout")]
 
 # resistor units (260 Ohm/sq)
 NARROW_W, NARROW_L = "1u", "192u"   # 50 kOhm
@@ -85,7 +86,8 @@ devices += [
 ]
 
 # input pairs
-# Bulks and degeneration units sit in each pair's own N-well, tied to the tail.
+# Bulks and degeneration units sit in each pair's own N-well, tied to the tail. The tails are pins
+# so that the level above can hang each well's junction on them, since extraction leaves it out.
 for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1")):
     for gate, drain in ((left, "p"), (right, "n")):
         source = f"source_{gate.lower()}"
@@ -95,8 +97,6 @@ for tail, left, right in (("tail_signal", "Y2", "Y3"), ("tail_loop", "X", "Y1"))
                          "12.5k unit: linear over 0.69 V at 25/3 IB", unit_l=PAIR_L)
         devices.append(cmim(f"CS{gate}", source, tail, "16u", "16u",
                             why="0.4 pF: cancels the Cgs pole, X loop phase"))
-    devices.append(well_junction(f"DW_{tail}", tail, "104u", "41u",
-                                 why="pair well, both devices and their units"))
 
 # mirror load
 # Both sides are cascoded at the same Vds, so n sees the cascode's output resistance and the
@@ -139,14 +139,10 @@ for out in ("X", "Z"):
     ]
     devices += chain(f"O{out}", "AVDD", foot, OUTPUT_P_UNITS, "AVDD", "12.5 kOhm: MPO flicker",
                      unit_w=WIDE_W, unit_l="128u")
-    devices.append(cmim(f"CO{out}", foot, "AVDD", "85u", "85u",
-                        why="10.8 pF: MPO at full gm in the X loop"))
+    for half in ("A", "B"):
+        devices.append(cmim(f"CO{out}{half}", foot, "AVDD", "60u", "60u",
+                            why="half of 10.8 pF: MPO at full gm in the X loop, 5625 um2 a MIM at most"))
     devices += chain(f"N{out}", f"{low}_sink", "AVSS", 1, "AVSS", "3 kOhm: saturated at VCM - 0.72 V",
                      unit_w=WIDE_W, unit_l="96u")
-
-# wire loads
-for net, farad in (("n", "20f"), ("p", "20f"), ("gate_p", "20f"), ("X", "30f"),
-                   ("Z", "30f"), ("tail_signal", "10f"), ("tail_loop", "10f")):
-    devices.append(wire_load(f"CW_{net}", net, farad))
 
 write(Path(__file__).with_suffix(".sch"), "ddcc_int1", pins, devices)
