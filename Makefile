@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists sim pytest test crossings clean
+.PHONY: all schematics netlists sim pytest test rules crossings clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -39,6 +39,10 @@ test: netlists pytest
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# our own LU.b and wide-metal spacing checks on the drawn integrator
+rules:
+	$(PYTHON) layout/rules.py build/layout/integrator1.gds
 
 # each block's shortest bench at the corner crossings, once, outside CI
 CROSSING_BENCHES := ia_step integrators dac_edge startup recovery noise

@@ -125,15 +125,16 @@ doc/crossings.md.
 ## Building and testing
 
 The project needs ngspice 45, xschem, the IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT`, GNU make,
-Python 3 with numpy, scipy and pytest (requirements.txt), and `signoff`, the sign-off tool that
-judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
-A run that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending, which CI prints
-before the run.
+Python 3 with numpy, scipy, pytest and the KLayout module (requirements.txt), and `signoff`, the
+sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF
+PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in
+signoff/pending, which CI prints before the run.
 
 ```
 make sim     # the channel at typical at -20, 0 and +20 mV, with the three bitstream means
 make test    # pytest on the measurements, then signoff run on each configuration in signoff/
 make crossings  # each block's shortest bench at the corner crossings, written to doc/crossings.md
+make rules   # LU.b and wide-metal spacing on build/layout/integrator1.gds
 ```
 
 `make` alone netlists the leaf cells from their xschem schematics into build/. CI runs `.ci/run`,
@@ -146,6 +147,7 @@ which installs what the build uses and then calls `make test`.
 | xschem/ | leaf cells, each a generator script and the schematic it writes |
 | spice/ | amplifier, integrators, modulator and channel |
 | benches/ | ngspice testbenches, one per bench of the sign-off configuration |
+| layout/ | our own layout rule checks (LU.b latch-up, wide-metal spacing) |
 | kitad/ | measurements in Python (bitstream mean, transfer, tracking, settling, noise shares) |
 | tests/ | pytest tests, their hand-written cases, and the planted faults |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
