@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout sim pytest test crossings clean
+.PHONY: all schematics netlists layout sim pytest test rules crossings clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -47,12 +47,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on SIGNOFF FAIL and ERROR; OPEN lists what stands in signoff/pending
-test: netlists layout pytest
+test: netlists layout rules pytest
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# our own LU.b and wide-metal spacing checks on the drawn integrator
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/int1.gds
 
 # each block's shortest bench at the corner crossings, once, outside CI
 CROSSING_BENCHES := ia_step integrators dac_edge startup recovery noise
