@@ -35,8 +35,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/int1.gds
 build/layout/int1.gds: layout/int1.tcl layout/passives.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	test -s $@ || { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
 # main job: the channel at typical at -20, 0 and +20 mV

@@ -8,11 +8,14 @@
 drc off
 snap internal
 units microns
+set here [file dirname [file normalize [info script]]]
 set out [expr {[info exists ::env(INT1_OUT)] ? $::env(INT1_OUT) : "build/layout"}]
 file mkdir $out
 cd $out
+source [file join $here passives.tcl]
+draw_c1 int1_c
+draw_r1r2 int1_r
 load int1 -force
-if {[file exists [file join [file dirname [info script]] passives.tcl]]} { source [file join [file dirname [info script]] passives.tcl] }
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -34,6 +37,7 @@ proc via {cut x y} {
 # pins: every terminal is a stub that rises from (x, y) on Metal2 (or Metal4) into a channel
 
 set pins {}
+set wells {}
 proc pin {band net x y {layer m2} {width 0.2}} {
     global pins
     lappend pins [list $band $net $x $y $layer $width]
@@ -239,7 +243,7 @@ proc pairs {x y wells} {
         set well [list [expr {$left - 0.8}] [expr {min($y, $string_y) - 0.4}] [expr {$end + 0.6}] [expr {$top + 0.4}]]
         rect nwell {*}$well
         lassign $well x1 y1 x2 y2
-        puts "well $tail area [format %.1f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2 perimeter [format %.1f [expr {2 * ($x2 - $x1 + $y2 - $y1)}]] um"
+        lappend ::wells $tail [format %.2f [expr {$x2 - $x1}]] [format %.2f [expr {$y2 - $y1}]]
     }
     return [channel pairs_high $channel_y]
 }
@@ -281,6 +285,26 @@ proc mim {band name x y w l top bottom} {
 
 set x0 100.0
 set y 0.0
+
+# C1 at the bottom, its plates' pins on Metal4 at its top edge
+proc cell_at {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    select clear
+}
+cell_at int1_c $x0 $y
+pin c1 VCM [expr {$x0 + 306.0}] [expr {$y + 425.0}] m4 0.4
+pin c1 OUT [expr {$x0 + 322.0}] [expr {$y + 425.0}] m4 0.4
+set y [channel c1 [expr {$y + 428.5}]]
+
+# R1 and R2, interdigitated, their pins on Metal3 at the top edge
+set y [expr {$y + 1.0}]
+cell_at int1_r $x0 $y
+foreach {net dx} {AVSS 1.0 x 9.0 VCM 61.25 OUT 113.5 AVSS 121.5} {
+    via v3 [expr {$x0 + $dx}] [expr {$y + 43.36}]
+    pin r1r2 $net [expr {$x0 + $dx}] [expr {$y + 43.36}] m4 0.4
+}
+set y [channel r1r2 [expr {$y + 46.0}]]
 
 # resistor strings of the DDCC on the substrate: the NMOS source degenerations and the mirror feet
 set row_y [expr {$y + 2.0}]
@@ -441,6 +465,11 @@ foreach net $ports {
     label $net FreeSans 0.2um 0 0 0 c m4
     port make [incr index]
 }
+
+# pair wells for the junctions that the level above adds
+set file [open int1_wells.txt w]
+foreach {tail width height} $wells { puts $file "$tail $width $height" }
+close $file
 
 select top cell
 gds write int1.gds
