@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout sim pytest test rules crossings clean
+.PHONY: all schematics netlists layout extracted sim pytest test rules crossings clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -41,6 +41,13 @@ build/layout/int1.gds: layout/int1.tcl layout/passives.tcl
 	test -s $@ || { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
+# Magic's extraction of int1 through signoff, its MOS fingers joined for the channel's run time
+extracted: build/layout/int1_extracted.spice
+# The configuration's own extracted netlist is this file, so it is taken away for the run.
+build/layout/int1_extracted.spice: build/layout/int1.gds build/int1.spice
+	signoff extract signoff/int1.toml int1 -D int1_extracted= --to build/layout/magic
+	$(PYTHON) layout/merge_fingers.py build/layout/magic/int1.spice $@
+
 # main job: the channel at typical at -20, 0 and +20 mV
 sim: netlists
 	signoff sim signoff/kitad.toml channel --corner tt
@@ -49,7 +56,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on SIGNOFF FAIL and ERROR; OPEN lists what stands in signoff/pending
-test: netlists layout rules pytest
+test: netlists layout rules extracted pytest
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

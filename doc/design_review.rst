@@ -194,3 +194,20 @@ unless the row names another run.
        thin-oxide gate sees AVDD. The decimator is to sample DOUT on the falling CLK edge, half a
        period after the decision, and to take CLK through the same kind of down-shifter.
      - channel bench reads DOUT at DVDD level; the decimator's clock stands in the pending list
+   * - L1
+     - Drawn, int1 holds 256,456 um2 of MIM, over the 174,800 um2 a chip that the kit recommends
+       (MIM.gR). C1's 40 units alone are 207,360 um2.
+     - blocks int1 DRC in the kit's deck (recommended rules)
+     - Open. C1 shrinks only with R1 and R2 rising in proportion, and R1 refers int1's output
+       devices and mirror to the bridge, so the noise row loses its margin first (int1 layout
+       notes).
+     - int1 DRC; listed in signoff/pending
+   * - L2
+     - Magic writes every finger as its own device, so the extracted int1 has about 520 MOS
+       against 43 in the schematic, and the channel transient, already over its CPU budget,
+       slows further.
+     - CI time
+     - The fingers of each device are joined into one instance with ng, as the schematic writes
+       it, with junction areas summed and the wiring capacitance unchanged; LVS still compares
+       Magic's own extraction of the layout.
+     - layout/merge_fingers.py; int1's pex check holds the joined netlist to the schematic

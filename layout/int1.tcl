@@ -297,15 +297,6 @@ pin c1 VCM [expr {$x0 + 306.0}] [expr {$y + 425.0}] m4 0.4
 pin c1 OUT [expr {$x0 + 322.0}] [expr {$y + 425.0}] m4 0.4
 set y [channel c1 [expr {$y + 428.5}]]
 
-# R1 and R2, interdigitated, their pins on Metal3 at the top edge
-set y [expr {$y + 1.0}]
-cell_at int1_r $x0 $y
-foreach {net dx} {AVSS 1.0 x 9.0 VCM 61.25 OUT 113.5 AVSS 121.5} {
-    via v3 [expr {$x0 + $dx}] [expr {$y + 43.36}]
-    pin r1r2 $net [expr {$x0 + $dx}] [expr {$y + 43.36}] m4 0.4
-}
-set y [channel r1r2 [expr {$y + 46.0}]]
-
 # resistor strings of the DDCC on the substrate: the NMOS source degenerations and the mirror feet
 set row_y [expr {$y + 2.0}]
 set x [chain res_sub rbn $x0 $row_y 8 96 8 stack_n_foot AVSS]
@@ -317,6 +308,7 @@ set x [chain res_sub rmp [expr {$x + 2.0}] $row_y 4 166 1 mirror_p AVSS]
 set x [chain res_sub rmn [expr {$x + 2.0}] $row_y 4 166 1 mirror_n AVSS]
 set x [chain res_sub rcb [expr {$x + 2.0}] $row_y 1 192 16 cascode_m_foot AVSS]
 supply_tap p AVSS $x0 $x $y
+set strings_end $x
 
 # the DDCC's large capacitors above the strings, plates level at the top
 set x $x0
@@ -326,6 +318,14 @@ foreach {name w top bottom} {
 } {
     set x [lindex [mim res_sub $name $x [expr {$row_y + 188.4 - $w - 1.2}] $w $w $top $bottom] 0]
     set x [expr {$x + 1.5}]
+}
+
+# R1 and R2, interdigitated, beside the strings, their pins on Metal3 at the top edge
+set x [expr {max($x, $strings_end) + 4.0}]
+cell_at int1_r $x $row_y
+foreach {net dx} {AVSS 1.0 x 9.0 VCM 61.25 OUT 113.5 AVSS 121.5} {
+    via v3 [expr {$x + $dx}] [expr {$row_y + 43.36}]
+    pin res_sub $net [expr {$x + $dx}] [expr {$row_y + 43.36}] m4 0.4
 }
 set y [channel res_sub [expr {$row_y + 193.5}]]
 

@@ -31,14 +31,16 @@ integrator uses the same Y1 loop to cancel its own loss, because R1 = R2 puts it
 | block | kind | file | ports |
 |---|---|---|---|
 | ddcc_amp | xschem leaf cell | xschem/ddcc_amp.py, .sch | Y1 Y2 Y3 X Z IB AVDD AVSS |
-| ddcc_int1 | xschem leaf cell | xschem/ddcc_int1.py, .sch | Y1 Y2 Y3 X Z IB AVDD AVSS |
+| ddcc_int1 | xschem leaf cell | xschem/ddcc_int1.py, .sch | Y1 Y2 Y3 X Z IB AVDD AVSS tail_signal tail_loop |
 | ddcc_int | xschem leaf cell | xschem/ddcc_int.py, .sch | Y1 Y2 Y3 X Z IB AVDD AVSS |
 | comparator | xschem leaf cell | xschem/comparator.py, .sch | INP INN CLK D DB DOUT AVDD AVSS DVDD |
 | dac | xschem leaf cell | xschem/dac.py, .sch | D DB REFP REFN Y2A Y2B AVDD AVSS |
 | bias | xschem leaf cell | xschem/bias.py, .sch | IBIAS IB_AMP IB_INT1 IB_INT2 AVDD AVSS |
 | por | xschem leaf cell | xschem/por.py, .sch | VCM Z1 Z2 AVDD AVSS |
 | amplifier | SPICE | spice/amplifier.sp | INP INN OUT VCM IB AVDD AVSS |
-| integrator1, integrator2 | SPICE | spice/integrator1.sp, spice/integrator2.sp | IN DAC OUT VCM IB AVDD AVSS |
+| int1 | drawn in Magic, ddcc_int1 with R1, R2 and C1 | layout/int1.tcl, layout/passives.tcl, spice/int1.sp | IN DAC OUT VCM IB AVDD AVSS tail_signal tail_loop |
+| integrator1 | SPICE, int1 with its pair wells' junctions | spice/integrator1.sp | IN DAC OUT VCM IB AVDD AVSS |
+| integrator2 | SPICE | spice/integrator2.sp | IN DAC OUT VCM IB AVDD AVSS |
 | modulator | SPICE | spice/modulator.sp | IN VCM REFP REFN IB1 IB2 CLK DOUT AVDD AVSS DVDD |
 | channel | SPICE | spice/channel.sp | AVDD AVSS DVDD INP INN VCM REFP REFN IBIAS CLK DOUT |
 

@@ -1,0 +1,65 @@
+# int1 layout notes
+
+## Floorplan
+int1 is drawn by one Magic script, layout/int1.tcl, with layout/passives.tcl for R1, R2 and C1.
+The devices come from the kit's Magic generators. The cell is a stack of bands, each a tie strip,
+a row of devices and a routing channel above it, from AVSS at the bottom to AVDD at the top:
+
+| band | contents |
+|---|---|
+| c1 | C1, 8 x 5 units of 72 um with a ring of 10 um dummy MIMs, top plates joined on TopMetal2 |
+| r1r2 | R1 and R2 interdigitated unit by unit (22 units with an end dummy each side) in a ptap ring |
+| res_sub | the DDCC's substrate strings (RBN, RSP, RSC, RNX, RNZ, RMP, RMN, RCB), with CMP, CMN, CF and the CO halves drawn over them |
+| mirror | MNLP/MNLN, MNLCP/MNLCN, MNOX/MNOZ and MNCX/MNCZ, each pair A B B A |
+| bias_n | the NMOS stack, the quiet references and the cascode diodes |
+| bias_p | the PMOS references, MPF, and MPOX/MPOZ and MPCX/MPCZ as A B B A |
+| sources | the PMOS sources on IB, the two tails interleaved five units each side of MPB |
+| pairs | both input pairs, each in its own well, with the degeneration strings and CSY capacitors |
+| res_well | the PMOS source strings (RBP, RQB, RQF, ROX, ROZ) in an AVDD well |
+
+Every terminal rises straight into its band's channel: each S/D column of a device continues as
+a Metal2 stub, the gates of a device are joined by a Metal1 bar over their heads, and the capacitors
+bring both plates down to Metal4. A channel has one Metal3 track a net, and a net that leaves its
+channel gets a Metal4 lane on the left side, where the ports are labelled at the lanes' bottom
+ends. AVDD and AVSS run on 2 um tracks and 6 um lanes, far wider than the 0.1 mA that int1 draws
+needs, so that the tail mirrors see no supply drop between their sources.
+
+## Matching
+Each input pair has four groups of ten fingers a device, cross-coupled over two rows (A B B A
+over B A A B) with a two-finger dummy at each row end, tied to the tail. The signal pair (Y2
+against Y3) and the loop pair (X against Y1) are drawn by the same code side by side, so they
+match each other as well as within themselves. The NMOS mirror, its cascodes, and the X and Z
+branches (MNO, MNC, MPO, MPC) are split in halves and placed A B B A, device to device. The two
+50-finger tails are interleaved in units of five with the reference diode MPB in the middle.
+
+## Pair wells
+Each pair well is tied to its tail, and Magic's IHP extraction leaves out a well's junction to
+the substrate. The tails are therefore pins of int1, and integrator1 hangs a cparasitic on each,
+the ddnwpsub capacitance of the drawn well at the 2 V it idles at (90.4 x 39.6 um, 204 fF). The
+layout script writes each drawn well to build/layout/int1_wells.txt, and tests/test_wells.py
+holds the two values in spice/integrator1.sp to it.
+
+## Failures met
+- The generator puts a PMOS's box corner 0.62 um outside its active area (the well), but an
+  NMOS's at the active's left edge and 0.18 um below it. With one margin for both, every NMOS
+  S/D stub was 0.27 um off its column and the kit's deck gave 394 M2.b items. The script now
+  takes the margin by device type.
+- The pair wells' tie pins were added after their channel had been drawn, so the wells floated.
+  LVS showed it as the tail ports lacking two PMOS bodies. The ties are now drawn before the
+  channel.
+- A Magic error left the previous GDS in place and make went on. The build now deletes the GDS
+  first and fails when none is written.
+- Magic writes rppd without EXTBlock (111/0), and LVS then sees no resistor. layout/extblock.py
+  adds it round every rppd body, as Magic's own output rule would.
+- CO was one 85 um MIM, over the 5625 um2 that the kit allows a device (MIM.g). It is now two
+  60 um halves in the schematic and the layout.
+
+## Open: MIM area of the chip
+The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). int1 holds 256,456 um2: C1's
+40 units are 207,360 um2, its dummy ring 19,120 um2 and the DDCC's capacitors 29,976 um2. C1 alone
+is over the figure. C1 can only shrink with R1 and R2 rising in proportion, since tau1 = R1 C1 is
+the loop's coefficient. int1's output devices and mirror are referred to the bridge through R1,
+so the noise row (2.24 uV against 2.5 uV at tt) loses its margin first. Taking every DDCC capacitor
+off the MIM and thinning the dummy ring would still leave C1 to shrink by 19 %, with R1 up by
+23 %, and the noise groups of the attempt-5 split then add up to about 2.5 uV. The item stays in
+signoff/pending.
