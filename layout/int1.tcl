@@ -96,6 +96,18 @@ proc tap {kind x1 x2 y} {
     rect m1 [expr {$x1 + 0.05}] [expr {$y + 0.12}] [expr {$x2 - 0.05}] [expr {$y + 0.78}]
 }
 
+# a closed tie ring, 0.9 um wide, outer edge at x1 y1 x2 y2
+proc ring {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "p" ? "ptap" : "ntap"}]
+    tap $kind $x1 $x2 $y1
+    tap $kind $x1 $x2 [expr {$y2 - 0.9}]
+    foreach x [list $x1 [expr {$x2 - 0.9}]] {
+        rect $diffusion $x $y1 [expr {$x + 0.9}] $y2
+        rect ${diffusion}c [expr {$x + 0.17}] [expr {$y1 + 0.17}] [expr {$x + 0.73}] [expr {$y2 - 0.17}]
+        rect m1 [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + 0.78}] [expr {$y2 - 0.12}]
+    }
+}
+
 # the tie strip's Metal1 carried left to its supply lane
 set taps {}
 proc supply_tap {kind net x1 x2 y} {
@@ -229,7 +241,9 @@ proc pairs {x y wells} {
         lassign [pair_row pairs_high ${name}_high $left $high_y $tail $a $b {b a a b}] right top
     }
     set string_y $low_y
-    set channel_y [expr {max($top + 1.5, $string_y + 49.7)}]
+    set well_top [expr {max($top, $string_y + 48.86) + 0.5}]
+    set channel_y [expr {$well_top + 3.9}]
+    set edges {}
 
     # Cgs-pole capacitors over the devices, source on the top plate
     set cap_y [expr {$channel_y - 0.5 - 4.6 - 17.2}]
@@ -240,11 +254,20 @@ proc pairs {x y wells} {
     foreach {name tail a b} $wells {left right} $places {
         set end [chain pairs_high ${name}_ra [expr {$right + 1.0}] $string_y 1 48 2 [lindex $a 2] $tail]
         set end [chain pairs_high ${name}_rb [expr {$end + 0.2}] $string_y 1 48 2 [lindex $b 2] $tail]
-        set well [list [expr {$left - 0.8}] [expr {min($y, $string_y) - 0.4}] [expr {$end + 0.6}] [expr {$top + 0.4}]]
+        set well [list [expr {$left - 0.8}] [expr {min($y, $string_y) - 0.4}] [expr {$end + 0.6}] $well_top]
         rect nwell {*}$well
         lassign $well x1 y1 x2 y2
         lappend ::wells $tail [format %.2f [expr {$x2 - $x1}]] [format %.2f [expr {$y2 - $y1}]]
+        lappend edges $x1 $y1 $x2 $y2
     }
+
+    # a substrate guard ring round both wells, on AVSS
+    set x1 [expr {[lindex $edges 0] - 2.9}]
+    set y1 [expr {[lindex $edges 1] - 2.9}]
+    set x2 [expr {[lindex $edges end-1] + 2.9}]
+    set y2 [expr {[lindex $edges end] + 2.9}]
+    ring p $x1 $y1 $x2 $y2
+    lappend ::taps [list AVSS $x1 [expr {$y1 + 0.45}]]
     return [channel pairs_high $channel_y]
 }
 
@@ -383,7 +406,7 @@ lappend sources {mpsc 2 4 1 IB AVDD cascode_n} {mpsm 2 4 1 IB AVDD cascode_m}
 set y [band p sources $x0 $y $sources]
 
 # input pairs: Y2 against Y3 on the signal tail, X against Y1 (Z) on the loop tail, drawn alike
-set y [pairs $x0 [expr {$y + 2.0}] {
+set y [pairs $x0 [expr {$y + 5.0}] {
     signal tail_signal {DAC p source_y2} {IN n source_y3}
     loop tail_loop {x p source_x} {OUT n source_y1}
 }]

@@ -35,7 +35,7 @@ branches (MNO, MNC, MPO, MPC) are split in halves and placed A B B A, device to 
 ## Pair wells
 Each pair well is tied to its tail, and Magic's IHP extraction leaves out a well's junction to
 the substrate. The tails are therefore pins of int1, and integrator1 hangs a cparasitic on each,
-the ddnwpsub capacitance of the drawn well at the 2 V it idles at (90.4 x 39.6 um, 204 fF). The
+the ddnwpsub capacitance of the drawn well at the 2 V it idles at (90.4 x 51.8 um, 248 fF). The
 layout script writes each drawn well to build/layout/int1_wells.txt, and tests/test_wells.py
 holds the two values in spice/integrator1.sp to it.
 
