@@ -49,7 +49,7 @@ build/layout/int1_extracted.spice: build/layout/int1.gds build/int1.spice
 	$(PYTHON) layout/merge_fingers.py build/layout/magic/int1.spice $@
 
 # main job: the channel at typical at -20, 0 and +20 mV
-sim: netlists
+sim: netlists extracted
 	signoff sim signoff/kitad.toml channel --corner tt
 
 pytest:
@@ -70,7 +70,7 @@ rules: layout
 # each block's shortest bench at the corner crossings, once, outside CI
 CROSSING_BENCHES := ia_step integrators dac_edge startup recovery noise
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_fast_passives,ff_hot_slow_passives
-crossings: netlists
+crossings: netlists extracted
 	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j 6 --out build/crossings || status=$$?; \
 	$(PYTHON) crossings/record.py build/crossings doc/crossings.md && exit $$status

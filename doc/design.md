@@ -65,6 +65,20 @@ comparator sees it about 0.5 ns later.
 The bias block mirrors IBIAS into cascoded NMOS sinks of 5, 3 and 4 uA, with its cascode gate
 taken from IBIAS itself.
 
+## int1 layout
+
+int1 (ddcc_int1 with R1, R2 and C1) is drawn in Magic by layout/int1.tcl and signed from its
+extraction. The input pairs sit in two wells drawn alike, each device in four groups of ten
+fingers cross-coupled over two rows with dummies at the row ends, inside a substrate guard ring.
+The mirror and the X and Z branches are split A B B A, R1 and R2 are interdigitated with a dummy
+unit at each end, and C1 is 8 x 5 units of 72 um in a ring of dummy MIMs. Each pair well's junction
+to the substrate, which Magic's IHP extraction leaves out, hangs on the tail pins in integrator1,
+sized from the drawn well. The layout notes have the floorplan and what went wrong on the way.
+
+The drawn cell is over the kit's recommended MIM area for a whole chip (MIM.gR), because C1 alone
+is 207,360 um2 of the 174,800 um2. C1 can only shrink with R1 rising, which the noise row does not
+allow, so this stays open.
+
 ## Start-up
 
 A lossless integrator has no operating point of its own, and while the supply and the
@@ -84,6 +98,7 @@ an overload.
 | ddcc_amp output devices | class A | class AB at IB/2 idle | the class A branches spent 130 uA that the pairs needed |
 | int1 R1, C1 | 100 kOhm, 78 pF | 25 kOhm, 312 pF | int1's output devices are referred to the bridge through R1 |
 | int1 cell | shared with int2 | ddcc_int1 | noise, Rx/R1 and X settling at R1 = 25 kOhm |
+| int1 CO | one 85 um MIM | two 60 um MIMs | the kit allows 5625 um2 a MIM device (MIM.g) |
 | supply decoupling | none | 20 pF on AVDD, 5 pF on DVDD (cap_cmim) | the comparator's edges drew their charge through the supply's 1 Ohm |
 | start-up hold | none | por cell on x1 and x2 | windup during the reference ramp held settle_us at 73 us |
 | DOUT | AVDD level | DVDD level | the decimator is 1.2 V logic |
