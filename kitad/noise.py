@@ -78,3 +78,63 @@ def groups(values, patterns, total="inoise_total"):
     if abs(sum(power.values()) - whole) > 0.01 * whole:
         raise MeasurementError(f"device totals give {sum(power.values()) ** 0.5:.4g}, not {values[total]:.4g}")
     return {name: value ** 0.5 for name, value in power.items()}
+
+
+def _subckt(text, name):
+    """Device lines of one subcircuit, lower case."""
+    lines, inside = [], False
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside, ports = True, words[2:]
+            continue
+        if inside and words[:1] == [".ends"]:
+            return ports, lines
+        if inside and words and words[0][0] == "x":
+            lines.append(words)
+    raise MeasurementError(f"no subcircuit {name}")
+
+
+def extracted_names(netlist, schematic, cell="int1", child="xddcc"):
+    """Schematic names for the devices of an extracted, flat cell, found by their terminal nets.
+
+    Extraction numbers the devices (x12), but names each net after the schematic (xddcc_x_top),
+    so a MOS is known by its gate, bulk and S/D nets. Returns {} where the cell is still the
+    schematic. Resistors are named xr and a number; dummies, whose gate is their bulk, xdummy.
+    """
+    _, flat = _subckt(netlist, cell)
+    if any(words[0] == child for words in flat):
+        return {}
+    ports, top = _subckt(schematic, cell)
+    instance = next((words for words in top if words[0] == child), None)
+    if instance is None:
+        raise MeasurementError(f"no {child} in the schematic of {cell}")
+    child_ports, devices = _subckt(schematic, instance[-1])
+    outer = dict(zip(child_ports, instance[1:-1]))
+    known = {}
+    for words in devices:
+        if "sg13_hv" in words[5]:
+            drain, gate, source, bulk = (outer.get(net, f"{child}_{net}") for net in words[1:5])
+            known[(words[5], gate, bulk, frozenset((drain, source)))] = f"{child}.{words[0]}"
+    names = {}
+    for words in flat:
+        if len(words) > 5 and "sg13_hv" in words[5]:
+            drain, gate, source, bulk = words[1:5]
+            key = (words[5], gate, bulk, frozenset((drain, source)))
+            if gate == bulk:
+                names[words[0]] = f"xdummy{words[0][1:]}"
+            elif key in known:
+                names[words[0]] = known[key]
+            else:
+                raise MeasurementError(f"extracted {words[0]} ({' '.join(words[1:6])}) matches no schematic device")
+        elif len(words) > 4 and words[4] == "rppd":
+            names[words[0]] = f"xr{words[0][1:]}"
+    return names
+
+
+def rename(values, prefix, names):
+    """values with each device under prefix renamed by names (x12 -> xddcc.xmpox)."""
+    pattern = re.compile(re.escape(prefix) + r"(x\w+)\.")
+    def swap(match):
+        return prefix + names.get(match.group(1), match.group(1)) + "."
+    return {pattern.sub(swap, name, count=1): value for name, value in values.items()}

@@ -71,7 +71,7 @@ def startup(folder):
 
 # groups of the noise budget, first match wins; the rest is what no group takes
 AMPLIFIER = r"^n\.xamp\."
-INT1 = r"^n\.xint1\."
+INT1 = r"^n\.xint1\.xcore\."
 NOISE_GROUPS = [
     ("amp_pairs", AMPLIFIER + r"xddcc\.xmp(y1|y2|y3|x)\."),
     ("amp_output", AMPLIFIER + r"xddcc\.xm(po|no)[xz]\."),
@@ -86,6 +86,14 @@ NOISE_GROUPS = [
 
 def noise_summary(folder):
     values = noise.read_integrated(Path(folder) / "noise_summary.raw")
+    # an extracted int1 numbers its devices, so they get their schematic names back first
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{cells}: no cell netlist in the run folder")
+    schematic = Path(__file__).resolve().parents[1] / "build" / "int1.spice"
+    names = noise.extracted_names(cells.read_text(), schematic.read_text())
+    for kind in ("inoise_total_", "onoise_total_"):
+        values = noise.rename(values, kind + "n.xint1.xcore.", names)
     # the source sits in one bridge arm, so the bridge difference is half of it
     total = values["inoise_total"] / 2
     lines = []

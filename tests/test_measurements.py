@@ -245,5 +245,37 @@ def test_noise_groups_that_do_not_add_up_fail():
 
 def test_noise_script_needs_every_group(tmp_path):
     (tmp_path / "noise_summary.raw").write_text((CASES / "noise" / "summary.raw").read_text())
+    (tmp_path / "cells.spice").write_text((CASES / "extracted" / "int1_schematic.spice").read_text())
     with pytest.raises(MeasurementError, match="no device in group"):
         post.noise_summary(tmp_path)
+
+
+def test_noise_script_needs_the_cell_netlist(tmp_path):
+    (tmp_path / "noise_summary.raw").write_text((CASES / "noise" / "summary.raw").read_text())
+    with pytest.raises(MeasurementError, match="no cell netlist"):
+        post.noise_summary(tmp_path)
+
+
+def test_extracted_devices_get_schematic_names():
+    schematic = (CASES / "extracted" / "int1_schematic.spice").read_text()
+    extracted = (CASES / "extracted" / "int1_extracted.spice").read_text()
+    names = noise.extracted_names(extracted, schematic)
+    assert names == {"x0": "xr0", "x1": "xddcc.xmpox", "x2": "xddcc.xmpy3", "x3": "xdummy3"}
+    assert noise.extracted_names(schematic, schematic) == {}
+
+
+def test_extracted_device_without_a_match_fails():
+    schematic = (CASES / "extracted" / "int1_schematic.spice").read_text()
+    extracted = (CASES / "extracted" / "int1_extracted.spice").read_text().replace(" IN ", " DAC ")
+    with pytest.raises(MeasurementError, match="matches no schematic device"):
+        noise.extracted_names(extracted, schematic)
+
+
+def test_renamed_noise_entries_join_their_group():
+    values = {"inoise_total_n.xint1.xcore.x1.nsg13_hv_pmos": 1.0,
+              "inoise_total_n.xint1.xcore.x1.nsg13_hv_pmos_flicker": 0.5,
+              "inoise_total_n.xamp.xddcc.x1.nsg13_hv_pmos": 2.0}
+    renamed = noise.rename(values, "inoise_total_n.xint1.xcore.", {"x1": "xddcc.xmpox"})
+    assert set(renamed) == {"inoise_total_n.xint1.xcore.xddcc.xmpox.nsg13_hv_pmos",
+                            "inoise_total_n.xint1.xcore.xddcc.xmpox.nsg13_hv_pmos_flicker",
+                            "inoise_total_n.xamp.xddcc.x1.nsg13_hv_pmos"}
