@@ -58,8 +58,15 @@ holds the two values in spice/integrator1.sp to it.
 The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). int1 holds 256,456 um2: C1's
 40 units are 207,360 um2, its dummy ring 19,120 um2 and the DDCC's capacitors 29,976 um2. C1 alone
 is over the figure. C1 can only shrink with R1 and R2 rising in proportion, since tau1 = R1 C1 is
-the loop's coefficient. int1's output devices and mirror are referred to the bridge through R1,
-so the noise row (2.24 uV against 2.5 uV at tt) loses its margin first. Taking every DDCC capacitor
-off the MIM and thinning the dummy ring would still leave C1 to shrink by 19 %, with R1 up by
-23 %, and the noise groups of the attempt-5 split then add up to about 2.5 uV. The item stays in
+the loop's coefficient, and int1's output devices are referred to the bridge through R1.
+
+| attempt | what changed | MIM of the cell (um2) | noise at tt (uV) |
+|---|---|---|---|
+| built | C1 40 x 72 um (312 pF), R1 = R2 = 25 kOhm | 256,456 | 2.24 |
+| 1 | C1 40 x 60 um (218 pF), R1 = R2 = 10 x 3.59 kOhm, tau1 kept | about 190,000 | 2.72 (output devices 2.13) |
+
+Attempt 1 ran the noise bench on the schematic at tt outside CI, and was not kept. Its C1 just
+fits in what the 174,800 um2 leaves beside the DDCC's capacitors, before the dummy ring, yet the
+output devices alone come to 2.13 uV. Lowering their idle in step with the smaller X step would win back some of
+it, but the cell would still need its bypass capacitors off the MIM. The item stays in
 signoff/pending.
