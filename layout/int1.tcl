@@ -1,17 +1,11 @@
-# int1: the first integrator's core (its DDCC, R1, R2 and C1), drawn for Magic in batch mode
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
-# Writes build/layout/int1.gds. Devices come from the kit's Magic generators; the script places them
-# in bands (a tap strip, a device row, a routing channel above it) and wires every terminal straight up
-# into its band's channel: Metal2 stubs, one Metal3 track per net, Metal4 lanes on the left that join
-# the channels of a net.
+# int1, the first integrator's core (DDCC, R1, R2, C1), for Magic in batch mode from the project root
 
 drc off
 snap internal
 units microns
 set here [file dirname [file normalize [info script]]]
-set out [expr {[info exists ::env(INT1_OUT)] ? $::env(INT1_OUT) : "build/layout"}]
-file mkdir $out
-cd $out
+file mkdir build/layout
+cd build/layout
 source [file join $here passives.tcl]
 draw_c1 int1_c
 draw_r1r2 int1_r
