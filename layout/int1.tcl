@@ -131,7 +131,7 @@ proc channel {band y} {
         lassign [dict get $nets $net] low high
         rect m3 [expr {$low - 0.2}] [expr {$centre - $width / 2.0}] [expr {$high + 0.2}] [expr {$centre + $width / 2.0}]
         lappend tracks [list $band $net $centre $low $width]
-        set y [expr {$y + $width + 0.5}]
+        set y [expr {$y + $width + 1.2}]
     }
     foreach p $pins {
         lassign $p b net x y0 layer width
@@ -300,7 +300,7 @@ proc mim {band name x y w l top bottom} {
 # ---------------------------------------------------------------------------
 # bands, from AVSS at the bottom to AVDD at the top
 
-set x0 100.0
+set x0 115.0
 set y 0.0
 
 # C1 at the bottom, its plates' pins on Metal4 at its top edge
@@ -435,7 +435,7 @@ foreach net [dict keys $bands_of] {
     if {[llength [dict get $bands_of $net]] > 1 || $net in $ports} {
         dict set lane_x $net $next
         dict set lane_width $net 0.3
-        set next [expr {$next + 0.8}]
+        set next [expr {$next + 2.5}]
     }
 }
 if {$next > $x0 - 2.0} { error "lanes run into the devices" }
