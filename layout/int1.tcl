@@ -325,7 +325,6 @@ set x [chain res_sub rmp [expr {$x + 2.0}] $row_y 4 166 1 mirror_p AVSS]
 set x [chain res_sub rmn [expr {$x + 2.0}] $row_y 4 166 1 mirror_n AVSS]
 set x [chain res_sub rcb [expr {$x + 2.0}] $row_y 1 192 16 cascode_m_foot AVSS]
 supply_tap p AVSS $x0 $x $y
-set strings_end $x
 
 # the DDCC's large capacitors above the strings, plates level at the top
 set x $x0
@@ -337,29 +336,7 @@ foreach {name w top bottom} {
     set x [expr {$x + 1.5}]
 }
 
-# R1 and R2, interdigitated, beside the strings, their pins on Metal3 at the top edge
-set x [expr {max($x, $strings_end) + 4.0}]
-cell_at int1_r $x $row_y
-foreach {net dx} {AVSS 1.0 x 9.0 VCM 61.25 OUT 113.5 AVSS 121.5} {
-    via v3 [expr {$x + $dx}] [expr {$row_y + 43.36}]
-    pin res_sub $net [expr {$x + $dx}] [expr {$row_y + 43.36}] m4 0.4
-}
 set y [channel res_sub [expr {$row_y + 193.5}]]
-
-# NMOS mirror, its cascodes and the X and Z sinks, each pair ABBA so that both halves see one centroid
-set y [band n mirror $x0 $y {
-    {mnlp_a 10 2 18 p mirror_p p_low}   {mnln_a 10 2 18 p mirror_n n_low}
-    {mnln_b 10 2 18 p mirror_n n_low}   {mnlp_b 10 2 18 p mirror_p p_low}
-    {gap 2}
-    {mnlcp_a 6 1 8 cascode_m p_low p}   {mnlcn_a 6 1 8 cascode_m n_low n}
-    {mnlcn_b 6 1 8 cascode_m n_low n}   {mnlcp_b 6 1 8 cascode_m p_low p}
-    {gap 2}
-    {mnox_a 11 4 4 n x_sink x_bottom}   {mnoz_a 11 4 4 n z_sink z_bottom}
-    {mnoz_b 11 4 4 n z_sink z_bottom}   {mnox_b 11 4 4 n x_sink x_bottom}
-    {gap 2}
-    {mncx_a 3 1 8 cascode_n x_bottom x} {mncz_a 3 1 8 cascode_n z_bottom OUT}
-    {mncz_b 3 1 8 cascode_n z_bottom OUT} {mncx_b 3 1 8 cascode_n x_bottom x}
-}]
 
 # NMOS bias: the stack, the quiet references and the cascode diodes
 set y [band n bias_n $x0 $y {
@@ -387,6 +364,36 @@ set y [band p bias_p $x0 $y {
     {mpcz_b 4 1 8 cascode_p z_top OUT}  {mpcx_b 4 1 8 cascode_p x_top x}
 }]
 
+# NMOS mirror, its cascodes and the X and Z sinks, each pair A B B A, next to the pairs
+set y [band n mirror $x0 $y {
+    {mnlp_a 10 2 18 p mirror_p p_low}   {mnln_a 10 2 18 p mirror_n n_low}
+    {mnln_b 10 2 18 p mirror_n n_low}   {mnlp_b 10 2 18 p mirror_p p_low}
+    {gap 2}
+    {mnlcp_a 6 1 8 cascode_m p_low p}   {mnlcn_a 6 1 8 cascode_m n_low n}
+    {mnlcn_b 6 1 8 cascode_m n_low n}   {mnlcp_b 6 1 8 cascode_m p_low p}
+    {gap 2}
+    {mnox_a 11 4 4 n x_sink x_bottom}   {mnoz_a 11 4 4 n z_sink z_bottom}
+    {mnoz_b 11 4 4 n z_sink z_bottom}   {mnox_b 11 4 4 n x_sink x_bottom}
+    {gap 2}
+    {mncx_a 3 1 8 cascode_n x_bottom x} {mncz_a 3 1 8 cascode_n z_bottom OUT}
+    {mncz_b 3 1 8 cascode_n z_bottom OUT} {mncx_b 3 1 8 cascode_n x_bottom x}
+}]
+
+# R1 and R2, interdigitated, just below the pairs so that X stays short, their pins on Metal3
+set y [expr {$y + 1.0}]
+cell_at int1_r $x0 $y
+foreach {net dx} {AVSS 1.0 x 9.0 VCM 61.25 OUT 113.5 AVSS 121.5} {
+    via v3 [expr {$x0 + $dx}] [expr {$y + 43.36}]
+    pin r1r2 $net [expr {$x0 + $dx}] [expr {$y + 43.36}] m4 0.4
+}
+set y [channel r1r2 [expr {$y + 46.0}]]
+
+# input pairs: Y2 against Y3 on the signal tail, X against Y1 (Z) on the loop tail, drawn alike
+set y [pairs $x0 [expr {$y + 5.0}] {
+    signal tail_signal {DAC p source_y2} {IN n source_y3}
+    loop tail_loop {x p source_x} {OUT n source_y1}
+}]
+
 # PMOS current sources on IB: the two tails interleaved unit by unit, the reference in the middle
 set sources {{mpsn 2 4 4 IB AVDD float_n} {mpsl 2 4 3 IB AVDD quiet_n}}
 for {set i 0} {$i < 5} {incr i} {
@@ -398,12 +405,6 @@ for {set i 5} {$i < 10} {incr i} {
 }
 lappend sources {mpsc 2 4 1 IB AVDD cascode_n} {mpsm 2 4 1 IB AVDD cascode_m}
 set y [band p sources $x0 $y $sources]
-
-# input pairs: Y2 against Y3 on the signal tail, X against Y1 (Z) on the loop tail, drawn alike
-set y [pairs $x0 [expr {$y + 5.0}] {
-    signal tail_signal {DAC p source_y2} {IN n source_y3}
-    loop tail_loop {x p source_x} {OUT n source_y1}
-}]
 
 # resistor strings of the DDCC in an AVDD well: the PMOS source degenerations
 set y [expr {$y + 2.0}]
