@@ -109,3 +109,19 @@ was not kept.
 What is left is device evaluation, three quarters of a run, and a fifth of the time points are
 rejected for truncation error. The CI run uses all eight cores at once, which alone adds up to a
 third to each figure. The budget stays open in the pending list.
+
+## Extracted int1
+Magic writes every finger of a device as its own instance, 521 MOS in int1 against 43 in its
+schematic. With that netlist the first 320-cycle transient of the channel at tt took 1206 s of
+CPU, against 264 s for the same run on the schematic. layout/merge_fingers.py now joins the
+fingers of each device into one instance with ng, the way the schematic writes it, and keeps every
+wiring capacitance. These runs were made outside CI with two or three runs on the machine at once:
+
+| netlist of int1 | tt (s) | fast_hot (s) |
+|---|---|---|
+| schematic | 264, 301, 302 | |
+| extracted, fingers apart | 1206 (first transient only) | |
+| extracted, fingers joined | 312, 341, 355 | 355, 397, 339 |
+
+The joined netlist still costs 15 to 20 % over the schematic, from the wiring capacitance and the
+resistor bodies that the extraction adds as nodes of their own.

@@ -8,14 +8,17 @@ a row of devices and a routing channel above it, from AVSS at the bottom to AVDD
 | band | contents |
 |---|---|
 | c1 | C1, 8 x 5 units of 72 um with a ring of 10 um dummy MIMs, top plates joined on TopMetal2 |
-| r1r2 | R1 and R2 interdigitated unit by unit (22 units with an end dummy each side) in a ptap ring |
 | res_sub | the DDCC's substrate strings (RBN, RSP, RSC, RNX, RNZ, RMP, RMN, RCB), with CMP, CMN, CF and the CO halves drawn over them |
-| mirror | MNLP/MNLN, MNLCP/MNLCN, MNOX/MNOZ and MNCX/MNCZ, each pair A B B A |
 | bias_n | the NMOS stack, the quiet references and the cascode diodes |
 | bias_p | the PMOS references, MPF, and MPOX/MPOZ and MPCX/MPCZ as A B B A |
+| mirror | MNLP/MNLN, MNLCP/MNLCN, MNOX/MNOZ and MNCX/MNCZ, each pair A B B A |
+| r1r2 | R1 and R2 interdigitated unit by unit (22 units with an end dummy each side) in a ptap ring |
+| pairs | both input pairs, each in its own well, with the degeneration strings and CSY capacitors, in a ptap guard ring |
 | sources | the PMOS sources on IB, the two tails interleaved five units each side of MPB |
-| pairs | both input pairs, each in its own well, with the degeneration strings and CSY capacitors |
 | res_well | the PMOS source strings (RBP, RQB, RQF, ROX, ROZ) in an AVDD well |
+
+The pairs sit between the mirror and the tails, and R1 and R2 just below them, so that the nets
+of the X loop (x, n, p and the tails) stay short.
 
 Every terminal rises straight into its band's channel: each S/D column of a device continues as
 a Metal2 stub, the gates of a device are joined by a Metal1 bar over their heads, and the capacitors
@@ -49,6 +52,12 @@ holds the two values in spice/integrator1.sp to it.
   channel.
 - A Magic error left the previous GDS in place and make went on. The build now deletes the GDS
   first and fails when none is written.
+- With tracks and lanes at 0.8 um pitch, the extracted x, n, p and tail nets carried 450 to 580 fF
+  each, much of it to one another, and no_clip at fast_hot read 65.2 mV (int1's X, 8 ns after a
+  DAC edge at +20 mV) against 40.7 mV on the schematic. Runs of the channel at +20 mV and
+  fast_hot with one group of nets' wiring taken out of the extracted netlist read 26.0 mV without
+  x and Z, 32.7 mV without the tails and 36.0 mV without n, p and gate_p. Tracks went to 1.5 um
+  pitch, lanes to 2.5 um, and the bands were reordered as above, which took x to 262 fF.
 - Magic writes rppd without EXTBlock (111/0), and LVS then sees no resistor. layout/extblock.py
   adds it round every rppd body, as Magic's own output rule would.
 - CO was one 85 um MIM, over the 5625 um2 that the kit allows a device (MIM.g). It is now two
