@@ -65,6 +65,15 @@ proc mos {kind name band x y w l nf gate even odd} {
     return [list [lindex $bbox 2] [lindex $bbox 3]]
 }
 
+# two matched devices as halves A B B A, so that both see one centroid
+proc abba {a b} {
+    set halves {}
+    foreach {device half} [list $a a $b a $b b $a b] {
+        lappend halves [lreplace $device 0 0 [lindex $device 0]_$half]
+    }
+    return $halves
+}
+
 # a row of devices from left to right; {gap D} leaves D um
 set device_space 1.5
 proc row {kind band x y devices} {
@@ -197,6 +206,14 @@ proc chain {band name x y w l n a b} {
     return [expr {$last + $w + 1.2}]
 }
 
+# strings side by side from x, 2 um apart; returns the x after the last
+proc strings {band x y table} {
+    foreach {name w l n a b} $table {
+        set x [expr {[chain $band $name $x $y $w $l $n $a $b] + 2.0}]
+    }
+    return [expr {$x - 2.0}]
+}
+
 # The input pairs, each in its own well tied to its tail. Each device is four groups of ten fingers,
 # cross-coupled over two rows (A B B A over B A A B) between dummies, and the two wells are drawn
 # alike. Each side's degeneration string stands beside its pair, inside the well.
@@ -316,14 +333,12 @@ set y [channel c1 [expr {$y + 428.5}]]
 
 # resistor strings of the DDCC on the substrate: the NMOS source degenerations and the mirror feet
 set row_y [expr {$y + 2.0}]
-set x [chain res_sub rbn $x0 $row_y 8 96 8 stack_n_foot AVSS]
-set x [chain res_sub rsp [expr {$x + 2.0}] $row_y 8 96 8 float_p_foot AVSS]
-set x [chain res_sub rsc [expr {$x + 2.0}] $row_y 8 96 24 cascode_p_sink AVSS]
-set x [chain res_sub rnx [expr {$x + 2.0}] $row_y 8 96 1 x_sink AVSS]
-set x [chain res_sub rnz [expr {$x + 2.0}] $row_y 8 96 1 z_sink AVSS]
-set x [chain res_sub rmp [expr {$x + 2.0}] $row_y 4 166 1 mirror_p AVSS]
-set x [chain res_sub rmn [expr {$x + 2.0}] $row_y 4 166 1 mirror_n AVSS]
-set x [chain res_sub rcb [expr {$x + 2.0}] $row_y 1 192 16 cascode_m_foot AVSS]
+set x [strings res_sub $x0 $row_y {
+    rbn 8 96 8 stack_n_foot AVSS      rsp 8 96 8 float_p_foot AVSS
+    rsc 8 96 24 cascode_p_sink AVSS   rnx 8 96 1 x_sink AVSS
+    rnz 8 96 1 z_sink AVSS            rmp 4 166 1 mirror_p AVSS
+    rmn 4 166 1 mirror_n AVSS         rcb 1 192 16 cascode_m_foot AVSS
+}]
 supply_tap p AVSS $x0 $x $y
 
 # the DDCC's large capacitors above the strings, plates level at the top
@@ -351,33 +366,20 @@ set y [band n bias_n $x0 $y {
 }]
 
 # PMOS: floating-pair references, quiet and cascode diodes, class AB output branches
-set y [band p bias_p $x0 $y {
+set y [band p bias_p $x0 $y [concat {
     {mpb2 8 2 4 float_p stack_p float_p}   {mpb1 8 2 1 stack_p stack_p_foot stack_p}
     {mpbq 2 8 2 quiet_p quiet_p_foot quiet_p} {mpsf 2 8 2 quiet_p gate_p_foot gate_p}
     {mpc1 3 1 1 cascode_p cascode_p_foot cascode_p} {mpc2 0.5 28 1 cascode_p AVDD cascode_p_foot}
-    {mpf 16 2 1 float_p gate_p n}
-    {gap 2}
-    {mpox_a 8 2 4 gate_p x_foot x_top}  {mpoz_a 8 2 4 gate_p z_foot z_top}
-    {mpoz_b 8 2 4 gate_p z_foot z_top}  {mpox_b 8 2 4 gate_p x_foot x_top}
-    {gap 2}
-    {mpcx_a 4 1 8 cascode_p x_top x}    {mpcz_a 4 1 8 cascode_p z_top OUT}
-    {mpcz_b 4 1 8 cascode_p z_top OUT}  {mpcx_b 4 1 8 cascode_p x_top x}
-}]
+    {mpf 16 2 1 float_p gate_p n} {gap 2}
+} [abba {mpox 8 2 4 gate_p x_foot x_top} {mpoz 8 2 4 gate_p z_foot z_top}] {{gap 2}} \
+  [abba {mpcx 4 1 8 cascode_p x_top x} {mpcz 4 1 8 cascode_p z_top OUT}]]]
 
-# NMOS mirror, its cascodes and the X and Z sinks, each pair A B B A, next to the pairs
-set y [band n mirror $x0 $y {
-    {mnlp_a 10 2 18 p mirror_p p_low}   {mnln_a 10 2 18 p mirror_n n_low}
-    {mnln_b 10 2 18 p mirror_n n_low}   {mnlp_b 10 2 18 p mirror_p p_low}
-    {gap 2}
-    {mnlcp_a 6 1 8 cascode_m p_low p}   {mnlcn_a 6 1 8 cascode_m n_low n}
-    {mnlcn_b 6 1 8 cascode_m n_low n}   {mnlcp_b 6 1 8 cascode_m p_low p}
-    {gap 2}
-    {mnox_a 11 4 4 n x_sink x_bottom}   {mnoz_a 11 4 4 n z_sink z_bottom}
-    {mnoz_b 11 4 4 n z_sink z_bottom}   {mnox_b 11 4 4 n x_sink x_bottom}
-    {gap 2}
-    {mncx_a 3 1 8 cascode_n x_bottom x} {mncz_a 3 1 8 cascode_n z_bottom OUT}
-    {mncz_b 3 1 8 cascode_n z_bottom OUT} {mncx_b 3 1 8 cascode_n x_bottom x}
-}]
+# NMOS mirror, its cascodes and the X and Z sinks, next to the pairs
+set y [band n mirror $x0 $y [concat \
+    [abba {mnlp 10 2 18 p mirror_p p_low} {mnln 10 2 18 p mirror_n n_low}] {{gap 2}} \
+    [abba {mnlcp 6 1 8 cascode_m p_low p} {mnlcn 6 1 8 cascode_m n_low n}] {{gap 2}} \
+    [abba {mnox 11 4 4 n x_sink x_bottom} {mnoz 11 4 4 n z_sink z_bottom}] {{gap 2}} \
+    [abba {mncx 3 1 8 cascode_n x_bottom x} {mncz 3 1 8 cascode_n z_bottom OUT}]]]
 
 # R1 and R2, interdigitated, just below the pairs so that X stays short, their pins on Metal3
 set y [expr {$y + 1.0}]
@@ -408,13 +410,11 @@ set y [band p sources $x0 $y $sources]
 
 # resistor strings of the DDCC in an AVDD well: the PMOS source degenerations
 set y [expr {$y + 2.0}]
-set x [expr {$x0 + 2.0}]
 set row_y [expr {$y + 2.0}]
-set x [chain res_well rbp $x $row_y 1 128 3 AVDD stack_p_foot]
-set x [chain res_well rqb [expr {$x + 2.0}] $row_y 1 192 4 AVDD quiet_p_foot]
-set x [chain res_well rqf [expr {$x + 2.0}] $row_y 1 192 4 AVDD gate_p_foot]
-set x [chain res_well rox [expr {$x + 2.0}] $row_y 8 128 3 AVDD x_foot]
-set x [chain res_well roz [expr {$x + 2.0}] $row_y 8 128 3 AVDD z_foot]
+set x [strings res_well [expr {$x0 + 2.0}] $row_y {
+    rbp 1 128 3 AVDD stack_p_foot   rqb 1 192 4 AVDD quiet_p_foot   rqf 1 192 4 AVDD gate_p_foot
+    rox 8 128 3 AVDD x_foot         roz 8 128 3 AVDD z_foot
+}]
 supply_tap n AVDD $x0 $x $y
 rect nwell [expr {$x0 - 0.8}] [expr {$y - 0.4}] [expr {$x + 0.8}] [expr {$row_y + 193.5}]
 set y [channel res_well [expr {$row_y + 194.5}]]

@@ -198,40 +198,28 @@ proc passives::mim_plate {x1 y1 x2 y2 vmim_areas} {
 # TopVia1 down to Metal5. TopMetal1 itself never crosses the MIM edge
 # (MIM.e counts such a crossing as a spacing error).
 proc passives::dummy_tie {x1 y1 x2 y2 side anchor} {
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    switch $side {
-        up - down {
-            set a $anchor
-            rect via6 [expr {$a - 1.5}] [expr {$yc - 1.5}] [expr {$a + 1.5}] [expr {$yc + 1.5}]
-            if {$side eq "up"} {
-                set near [expr {$y2 + 1.6}]
-                set far [expr {$y2 + 5.6}]
-            } else {
-                set near [expr {$y1 - 5.6}]
-                set far [expr {$y1 - 1.6}]
-            }
-            rect m6 [expr {$a - 2.0}] $near [expr {$a + 6.0}] $far
-            rect via6 [expr {$a - 1.5}] [expr {$near + 0.5}] [expr {$a + 1.5}] [expr {$far - 0.5}]
-            rect via5 [expr {$a + 2.5}] [expr {$near + 0.5}] [expr {$a + 5.5}] [expr {$far - 0.5}]
-            rect m7 [expr {$a - 2.0}] [expr {min($yc - 2.0, $near)}] \
-                [expr {$a + 2.0}] [expr {max($yc + 2.0, $far)}]
-        }
-        left - right {
-            set a $anchor
-            rect via6 [expr {$xc - 1.5}] [expr {$a - 1.5}] [expr {$xc + 1.5}] [expr {$a + 1.5}]
-            if {$side eq "right"} {
-                set near [expr {$x2 + 1.6}]
-                set far [expr {$x2 + 5.6}]
-            } else {
-                set near [expr {$x1 - 5.6}]
-                set far [expr {$x1 - 1.6}]
-            }
-            rect m6 $near [expr {$a - 2.0}] $far [expr {$a + 6.0}]
-            rect via6 [expr {$near + 0.5}] [expr {$a - 1.5}] [expr {$far - 0.5}] [expr {$a + 1.5}]
-            rect via5 [expr {$near + 0.5}] [expr {$a + 2.5}] [expr {$far - 0.5}] [expr {$a + 5.5}]
-            rect m7 [expr {min($xc - 2.0, $near)}] [expr {$a - 2.0}] \
-                [expr {max($xc + 2.0, $far)}] [expr {$a + 2.0}]
+    # u runs along the side, v away from it; left and right swap x and y
+    set swap [expr {$side in {left right}}]
+    lassign [expr {$swap ? [list $x1 $x2] : [list $y1 $y2]}] low high
+    set centre [expr {($low + $high) / 2.0}]
+    if {$side in {up right}} {
+        set near [expr {$high + 1.6}]
+        set far [expr {$high + 5.6}]
+    } else {
+        set near [expr {$low - 5.6}]
+        set far [expr {$low - 1.6}]
+    }
+    set a $anchor
+    foreach {layer u1 v1 u2 v2} [list \
+        via6 [expr {$a - 1.5}] [expr {$centre - 1.5}] [expr {$a + 1.5}] [expr {$centre + 1.5}] \
+        m6 [expr {$a - 2.0}] $near [expr {$a + 6.0}] $far \
+        via6 [expr {$a - 1.5}] [expr {$near + 0.5}] [expr {$a + 1.5}] [expr {$far - 0.5}] \
+        via5 [expr {$a + 2.5}] [expr {$near + 0.5}] [expr {$a + 5.5}] [expr {$far - 0.5}] \
+        m7 [expr {$a - 2.0}] [expr {min($centre - 2.0, $near)}] [expr {$a + 2.0}] [expr {max($centre + 2.0, $far)}]] {
+        if {$swap} {
+            rect $layer $v1 $u1 $v2 $u2
+        } else {
+            rect $layer $u1 $v1 $u2 $v2
         }
     }
 }
