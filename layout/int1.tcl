@@ -42,15 +42,19 @@ proc pin {band net x y {layer m2} {width 0.2}} {
 proc mos {kind name band x y w l nf gate even odd} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::sg13_hv_${kind}mos $name w $w l $l nf $nf \
-        topc 1 botc 0 viagate 0 doports 0
+        topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
     # the generator puts the box corner 0.62 um outside a PMOS's active (its well), but for an
     # NMOS at the active's left edge and 0.18 um below it (the gate end)
     set left [expr {$x + ($kind eq "p" ? 0.62 : 0.0)}]
     set top [expr {$y + ($kind eq "p" ? 0.62 : 0.18) + $w}]
     set pitch [expr {$l + 0.38}]
+    # S/D columns stay on Metal1 over the channel, which halves the drain to source coupling of
+    # a wide device against Metal1 and Metal2 stacked; each rises from a via at its top end
+    set landing [expr {$w >= 1.0 ? $top - 0.3 : $top - $w / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set column [expr {$left + 0.15 + $k * $pitch}]
-        pin $band [expr {$k % 2 ? $odd : $even}] $column [expr {$top - 0.03}]
+        via v1 $column $landing
+        pin $band [expr {$k % 2 ? $odd : $even}] $column $landing
     }
     set first [expr {$left + 0.34}]
     set last [expr {$first + ($nf - 1) * $pitch + $l}]
@@ -441,7 +445,7 @@ foreach net [dict keys $bands_of] {
 }
 if {$next > $x0 - 2.0} { error "lanes run into the devices" }
 
-set bottom -6.0
+set lane_low {}
 foreach net [dict keys $lane_x] {
     set lx [dict get $lane_x $net]
     set half [expr {[dict get $lane_width $net] / 2.0}]
@@ -469,17 +473,18 @@ foreach net [dict keys $lane_x] {
         set low [expr {min($low, $centre)}]
         set high [expr {max($high, $centre)}]
     }
-    if {$net in $ports} { set low $bottom }
+    dict set lane_low $net $low
     rect m4 [expr {$lx - $half}] [expr {$low - 0.2}] [expr {$lx + $half}] [expr {$high + 0.2}]
 }
 
-# ports on the lanes' bottom ends
+# ports at the lanes' lower ends; a port lane runs no further than its net, to keep DAC, IN and
+# the tails off the long parallel runs that coupled them to the rest
 set index 0
 foreach net $ports {
     if {![dict exists $lane_x $net]} continue
     set lx [dict get $lane_x $net]
-    set half [dict get $lane_width $net]
-    box [um [expr {$lx - 0.15}]] [um $bottom] [um [expr {$lx + 0.15}]] [um [expr {$bottom + 0.3}]]
+    set low [dict get $lane_low $net]
+    box [um [expr {$lx - 0.15}]] [um [expr {$low - 0.2}]] [um [expr {$lx + 0.15}]] [um [expr {$low + 0.1}]]
     label $net FreeSans 0.2um 0 0 0 c m4
     port make [incr index]
 }
