@@ -93,3 +93,29 @@ the X current symmetrically through the class AB crossover (about 14 uA each way
 swing sits on the class AB curve, and n has to move 0.18 V for a step at -20 mV against 0.06 V at
 +20 mV (operating point of int1 alone, tt). A stage whose drive at n does not depend on the
 output current that much, or a smaller X current swing per edge, is the lever left.
+
+## DAC-edge residue with the layout extracted
+With int1 drawn and its extraction simulated, the residue rises by about 2 ns at every level and
+its middle point falls further below the outer ones, so the curvature changes sign. In the CI run
+of commit c5200e9 it read -30.6, -39.9 and -25.8 uV at tt, slow_cold and fast_hot. The dac_edge
+deck was rerun at tt with the wiring capacitance of one group of nets taken out of the extracted
+netlist at a time (outside CI, on that commit's layout):
+
+| extracted netlist | r at -20, 0, +20 mV (ns) | curvature_uv |
+|---|---|---|
+| schematic cell | 3.36, 1.36, 2.01 | 11.2 |
+| as extracted | 5.94, 3.58, 4.33 | -30.6 |
+| without x | 6.24, 3.63, 4.29 | -28.9 |
+| without the tails | 5.00, 2.69, 3.20 | -15.3 |
+| without n, p and gate_p | 4.54, 2.63, 3.43 | -15.6 |
+| without DAC, IN and OUT | 6.37, 3.97, 4.45 | -42.5 |
+| without the four pair sources | 4.56, 2.39, 3.07 | -8.3 |
+
+The pair sources matter most. Each carried 100 to 130 fF, about 30 to 45 fF of it to its own
+drain through the source and drain columns of the 40-finger device. Keeping the columns on Metal1
+over the channel (Metal2 only above it) took the drain coupling to about 27 to 30 fF, and ending
+each port's lane at its net took the residue to 5.43, 3.13 and 3.78 ns and the curvature to
+-23.2 uV at tt. Taking out the capacitance between each pair's gates and its tail on top of that
+left -25.6 uV, so the gate-to-well term that Magic's IHP extraction adds for every FET (its poly
+area and edge over the well at the field rate, 87 aF/um2 and 45 aF/um, beside the model's own)
+is not what moves the residue. The row stays open.
