@@ -211,3 +211,13 @@ unless the row names another run.
        it, with junction areas summed and the wiring capacitance unchanged; LVS still compares
        Magic's own extraction of the layout.
      - layout/merge_fingers.py; int1's pex check holds the joined netlist to the schematic
+   * - L3
+     - Extracted, int1's DAC-edge residue rises by about 2 ns and the dac_edge curvature changes
+       sign (-23 to -40 uV against +11 uV on the schematic at tt).
+     - dac_edge, already open
+     - Reruns with one group of nets' wiring taken out show the pair sources matter most (their
+       drain coupling through the 40-finger devices), then the tails and n and p. The S/D
+       columns now stay on Metal1 over the channel and each port's lane ends at its net. The
+       gate-to-well capacitance that Magic's IHP extraction adds under every FET was taken out
+       in one run and does not move the figure.
+     - dac_edge bench; ddcc_int1 notes
