@@ -63,33 +63,34 @@ beside the device.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem with estimated
-wire loads, levels above as SPICE), from CI runs of `make test` on clean clones of commits
-f7bf779 and 810afff on 2026-12-25. Both gave the same figure for every row, and in both
-`signoff run signoff/kitad.toml` ended in SIGNOFF OPEN with both planted faults caught. No figure
-comes from the model or from an extracted layout yet. The worst value over the corners that each
-row names is given, with its corner.
+Every figure below comes from the CI run of `make test` on a clean clone of commit fb146af on
+2026-12-25, in which both configurations ended in SIGNOFF OPEN and all three planted faults were
+caught. int1 (ddcc_int1 with R1, R2 and C1) runs from its extracted layout, and every other block
+from its schematic (leaf cells netlisted from xschem with estimated wire loads, levels above as
+SPICE). No figure comes from the model yet. The worst value over the corners that each row names
+is given, with its corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -0.89 to +0.84 mV | tt | met |
+| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -0.91 to +0.81 mV | tt | met |
 | cmrr, worst of 30 samples | ≥ 66 dB (stretch 75) | 106.8 dB | tt | met, stretch met |
-| int1_gain | ≥ 40 dB | 60.1 dB | fast_hot | met |
+| int1_gain | ≥ 40 dB | 60.05 dB | fast_hot | met |
 | int2_gain | ≥ 40 dB | 62.4 dB | fast_hot | met |
 | int1_pole | ≤ 0.01 | 0.00099 | fast_hot | met |
 | int2_pole | ≤ 0.01 | 0.00075 | fast_hot | met |
 | noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | met |
 | idd at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | met |
-| converts | ≤ 0.06 | 0.0086 | tt | met |
-| monotonic | ≥ 0.0066 | 0.573 | tt | met |
-| no_clip | ≤ 50 mV | 40.7 mV | fast_hot | met |
+| converts | ≤ 0.06 | 0.0152 | tt | met |
+| monotonic | ≥ 0.0066 | 0.58 | tt | met |
+| no_clip | ≤ 50 mV | 40.2 mV | fast_hot | met |
 | ia_stable | ≤ 1 % | 0.60 % | fast_hot | met |
 | startup | ≤ 50 us | 5.64 us | tt | met |
-| dac_edge (project row) | within ±8 uV | 13.5 uV | fast_hot | missed, pending |
+| dac_edge (project row) | within ±8 uV | -32.6 uV | slow_cold | missed, pending |
 | recovery (project row) | ≤ 50 us | 18.2 us | slow_cold | met |
+| int1_gain of the drawn cell alone (int1 configuration) | ≥ 40 dB | 60.05 dB | fast_hot | met |
 | sndr, agreement, decimator, flow | | not built | | pending |
 
-At tt the 300-cycle bitstream means are -0.5800, +0.0067 and +0.5800 at -20, 0 and +20 mV, against
+At tt the 300-cycle bitstream means are -0.5800, +0.0067 and +0.5867 at -20, 0 and +20 mV, against
 -0.5714, 0 and +0.5714 for a full scale of 35 mV. The noise bench prints the split of the 2.24 uV
 by the groups of the noise budget:
 
@@ -107,22 +108,44 @@ by the groups of the noise budget:
 
 With 2.24 uV of noise in the band, the 12.5 mV tone (8.84 mV rms) can reach at most 71.9 dB
 before quantisation and distortion, against the 68 dB of the SNDR row. The SNDR row itself waits
-for the model. The dac_edge row is missed because int1's rise-to-fall residue changes by about
-1.8 ns with VA. The attempts are kept in the design notes on ddcc_int1.
+for the model. The dac_edge row was missed on the schematic (13.5 uV at fast_hot), because int1's
+rise-to-fall residue changes by about 1.8 ns with VA. With int1 extracted the residue grows by
+about 2 ns and its dip at 0 mV deepens, so the curvature reads -18.7 to -32.6 uV. The attempts and
+the runs that trace the change to the pair sources' wiring are in the design notes on ddcc_int1.
 
 ![Channel at tt, +20 mV](doc/plots/channel_tt_p20.png)
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
-Both plots come from the CI run of commit f7bf779 and are written by doc/plots/make_plots.py
+Both plots come from the CI run of commit fb146af and are written by doc/plots/make_plots.py
 (which needs matplotlib). In the start-up plot the integrators are held at VCM until the hold lets
 go, and VA shows the kick of each DAC edge through int1's input pair.
 
-In the run of commit 810afff, with nothing else on the machine, a 320-cycle channel transient took
-254 to 312 s of CPU at tt, 257 to 315 s at slow_cold and 260 to 301 s at fast_hot, over the budget
-of 4 CPU minutes, which is listed as open. That whole CI run took 16 minutes of wall time on 8
-cores. The corner crossings, run once outside CI, are in
+In that run a 320-cycle channel transient took 333 to 385 s of CPU at tt, 335 to 383 s at
+slow_cold and 321 to 369 s at fast_hot, over the budget of 4 CPU minutes, which is listed as open
+(254 to 315 s with int1 on its schematic). The whole CI run took 21 minutes of wall time on 8
+cores. The corner crossings, run once outside CI on the schematic of commit 49e55bb, are in
 doc/crossings.md.
+
+## int1 layout
+
+int1 is drawn by layout/int1.tcl in Magic, from the kit's device generators, and measures 741 by
+1149 um (0.851 mm2). The input pairs are cross-coupled over two rows in two wells drawn alike,
+inside a substrate guard ring. The mirror and the X and Z branches are split A B B A, R1 and R2
+are interdigitated unit by unit with a dummy at each end, and C1 is 8 x 5 units of 72 um in a ring
+of dummy MIMs. The design notes on the int1 layout describe the floorplan and the wiring.
+
+![int1 layout](doc/plots/int1_layout.png)
+
+In the CI run of commit fb146af, `signoff run signoff/int1.toml` found LVS matching, 11.9 pF of
+wiring capacitance and int1_gain at 64.0, 65.8 and 60.05 dB (tt, slow_cold, fast_hot) on the
+extracted netlist, and the planted layout slip failed LVS. The kit's DRC deck passes except for
+one recommended rule: int1 holds 256,456 um2 of MIM against the 174,800 um2 that the kit
+recommends for a whole chip (MIM.gR). C1 alone is 207,360 um2, and it can only shrink with R1
+rising, which the noise row does not allow, so the run ends in SIGNOFF OPEN with this item listed.
+Our own LU.b and wide-metal spacing checks (layout/rules.py) find no violation. Drawing and
+extracting int1 takes about 12 s, and its configuration about a minute of CI, fault included.
+The extracted int1 slows each channel transient by 15 to 20 % against its schematic.
 
 ## Building and testing
 
@@ -138,6 +161,7 @@ make test    # pytest on the measurements, then signoff run on each configuratio
 make crossings  # each block's shortest bench at the corner crossings, written to doc/crossings.md
 make layout  # int1 drawn by Magic into build/layout/int1.gds
 make rules   # LU.b and wide-metal spacing on build/layout/int1.gds
+make extracted  # int1's extraction through signoff, fingers joined by layout/merge_fingers.py
 ```
 
 `make` alone netlists the leaf cells from their xschem schematics into build/. CI runs `.ci/run`,
