@@ -69,13 +69,18 @@ The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR). int1 holds 256
 is over the figure. C1 can only shrink with R1 and R2 rising in proportion, since tau1 = R1 C1 is
 the loop's coefficient, and int1's output devices are referred to the bridge through R1.
 
-| attempt | what changed | MIM of the cell (um2) | noise at tt (uV) |
-|---|---|---|---|
-| built | C1 40 x 72 um (312 pF), R1 = R2 = 25 kOhm | 256,456 | 2.24 |
-| 1 | C1 40 x 60 um (218 pF), R1 = R2 = 10 x 3.59 kOhm, tau1 kept | about 190,000 | 2.72 (output devices 2.13) |
+| attempt | what changed | MIM of the cell (um2) | noise at tt (uV) | other rows |
+|---|---|---|---|---|
+| built | C1 40 x 72 um (312 pF), R1 = R2 = 25 kOhm | 256,456 | 2.24 | met |
+| 1 | C1 40 x 60 um (218 pF), R1 = R2 = 10 x 3.59 kOhm, tau1 kept | about 190,000 | 2.72 (output devices 2.13) | not run |
+| 2 | C1 40 x 63 um (240 pF), R1 = R2 = 10 x 3.26 kOhm, CMP, CMN and CO taken out | about 170,000 with 4 um dummies | 2.57 (output devices 1.93) | not run |
+| 3 | as 2, output idle 4 IB in place of 16/3 IB (MPSN 3 fingers) | about 170,000 with 4 um dummies | 2.40 (output devices 1.71) | startup 79.1 us at tt, against 50 |
 
-Attempt 1 ran the noise bench on the schematic at tt outside CI, and was not kept. Its C1 just
-fits in what the 174,800 um2 leaves beside the DDCC's capacitors, before the dummy ring, yet the
-output devices alone come to 2.13 uV. Lowering their idle in step with the smaller X step would win back some of
-it, but the cell would still need its bypass capacitors off the MIM. The item stays in
-signoff/pending.
+Each attempt changed the schematic in a scratch copy and ran the benches on it at tt outside CI
+(attempt 3 also the integrators and dac_edge benches, which held int1's gain at 59.6 dB and read
+-13.7 uV). None was kept. Only attempt 3 fits the MIM budget and the noise row together, and it
+loses start-up: without the output stage's bypass capacitors and at the lower idle, int1's X no
+longer settles after each DAC edge within the bench's 50 mV, the same failure that the first cell
+showed before CO and CF were raised. A cell that meets all three needs an output stage with less
+flicker at Z, so that R1 can rise, which is a redesign of ddcc_int1 beyond this layout. The item
+stays in signoff/pending.
