@@ -1,7 +1,8 @@
 # kitad channel design
 
 This page describes the channel as built and where it departs from the plan's first values.
-Figures quoted here come from the schematic at the typical corner unless the text says otherwise.
+Figures quoted here come from the typical corner, with int1 extracted from its layout and the
+other blocks on their schematics, unless the text says otherwise.
 The sign-off figures are in the README's table with the run that made them. The others (por
 leakage, X delays) come from block benches that were run once outside CI and are not kept in the
 project, so they are estimates until a committed bench prints them.
@@ -32,7 +33,7 @@ C2 = 13 pF. int1 runs on IB = 3 uA and int2 on 4 uA, and in each the Z branch sh
 with X, so Z copies both halves of the X current.
 
 The noise budget of the architecture is printed by the noise bench group by group. At tt
-(schematic, from the CI run that the README quotes):
+(from the CI run that the README quotes, with int1 extracted; the schematic gave the same split):
 
 | group | measured (uV) | allocated (uV) |
 |---|---|---|

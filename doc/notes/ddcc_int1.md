@@ -10,13 +10,15 @@ are 25 kOhm and C1 is 312 pF, so tau1 stays at 8 clock periods.
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| int1 gain (dB) | 64.0 | 65.8 | 60.1 | integrators |
+| int1 gain (dB) | 64.0 | 65.8 | 60.05 | integrators |
 | pole ratio | 6.3e-4 | 5.1e-4 | 9.9e-4 | integrators |
 | Rx/R1 (%) | 0.062 | 0.050 | 0.098 | integrators |
 | cell supply current (uA) | 96.7 | 95.7 | 97.6 | integrators |
 | startup settle_us | 5.64 | 5.23 | 2.27 | startup |
 
-All figures are from the schematic, in the CI run that the README quotes.
+All figures are from the CI run of commit fb146af, with int1 (this cell with R1, R2 and C1)
+extracted from its layout. The schematic gave the same figures to the digits shown, except the
+gain at fast_hot (60.1 dB).
 
 ## X settling after a DAC edge
 The block benches named in this section (int1 alone with a square wave on Y2 and Z held at VCM,
