@@ -63,9 +63,9 @@ beside the device.
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone of commit fb146af on
-2026-12-25, in which both configurations ended in SIGNOFF OPEN and all three planted faults were
-caught. int1 (ddcc_int1 with R1, R2 and C1) runs from its extracted layout, and every other block
+Every figure below comes from the CI runs of `make test` on clean clones of commits fb146af and
+e7663e4 on 2026-12-25, which gave the same figure for every row. In both, both configurations
+ended in SIGNOFF OPEN and all three planted faults were caught. int1 (ddcc_int1 with R1, R2 and C1) runs from its extracted layout, and every other block
 from its schematic (leaf cells netlisted from xschem with estimated wire loads, levels above as
 SPICE). No figure comes from the model yet. The worst value over the corners that each row names
 is given, with its corner.
