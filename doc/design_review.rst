@@ -213,7 +213,8 @@ unless the row names another run.
      - layout/merge_fingers.py; int1's pex check holds the joined netlist to the schematic
    * - L3
      - Extracted, int1's DAC-edge residue rises by about 2 ns and the dac_edge curvature changes
-       sign (-23 to -40 uV against +11 uV on the schematic at tt).
+       sign (-18.7 to -39.9 uV at the three corners over the CI runs of c5200e9 and fb146af, against
+       +11 uV on the schematic at tt).
      - dac_edge, already open
      - Reruns with one group of nets' wiring taken out show the pair sources matter most (their
        drain coupling through the 40-finger devices), then the tails and n and p. The S/D

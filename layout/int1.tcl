@@ -144,6 +144,8 @@ proc channel {band y} {
         lassign [dict get $nets $net] low high
         rect m3 [expr {$low - 0.2}] [expr {$centre - $width / 2.0}] [expr {$high + 0.2}] [expr {$centre + $width / 2.0}]
         lappend tracks [list $band $net $centre $low $width]
+        # 1.2 um between tracks and 2.5 um between lanes: at 0.5 and 0.8 um their coupling on long
+        # runs cost int1's X about 21 mV of tracking at fast_hot
         set y [expr {$y + $width + 1.2}]
     }
     foreach p $pins {
@@ -440,6 +442,7 @@ foreach net [dict keys $bands_of] {
     if {[llength [dict get $bands_of $net]] > 1 || $net in $ports} {
         dict set lane_x $net $next
         dict set lane_width $net 0.3
+        # 2.5 um apart, see the tracks
         set next [expr {$next + 2.5}]
     }
 }

@@ -253,6 +253,7 @@ proc draw_c1 {cellname} {
     set columns 8
     set rows 5
     set space 2.0
+    # a dummy strip holds its top-plate tie (3 um of TopVia2) and a Vmim field 4 um clear of it
     set strip 10.0
     set rim 6.5
     set tm2 16.0

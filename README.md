@@ -65,8 +65,8 @@ beside the device.
 
 Every figure below comes from the CI runs of `make test` on clean clones of commits fb146af and
 e7663e4 on 2026-12-25, which gave the same figure for every row. In both, both configurations
-ended in SIGNOFF OPEN and all three planted faults were caught. int1 (ddcc_int1 with R1, R2 and C1) runs from its extracted layout, and every other block
-from its schematic (leaf cells netlisted from xschem with estimated wire loads, levels above as
+ended in SIGNOFF OPEN and all three planted faults were caught. int1 (ddcc_int1 with R1, R2 and
+C1) runs from its extracted layout, and every other block from its schematic (leaf cells netlisted from xschem with estimated wire loads, levels above as
 SPICE). No figure comes from the model yet. The worst value over the corners that each row names
 is given, with its corner.
 
@@ -136,6 +136,9 @@ are interdigitated unit by unit with a dummy at each end, and C1 is 8 x 5 units 
 of dummy MIMs. The design notes on the int1 layout describe the floorplan and the wiring.
 
 ![int1 layout](doc/plots/int1_layout.png)
+
+The picture is drawn by doc/plots/int1_layout.py from the GDS that `make layout` writes at commit
+fb146af.
 
 In the CI run of commit fb146af, `signoff run signoff/int1.toml` found LVS matching, 11.9 pF of
 wiring capacitance and int1_gain at 64.0, 65.8 and 60.05 dB (tt, slow_cold, fast_hot) on the

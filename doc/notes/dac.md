@@ -99,6 +99,6 @@ With int1's own cell, Y2A carries a 400 um2 pair device, and the shaping resisto
 well as its own capacitor, so the 40 ns edge took about 100 ns and int1's X trailed it by 100 to
 136 mV at a tenth of a period (startup bench, tt, 78 us against 50 us). The X stage of the new
 cell follows the unshaped 0.7 V step within 50 mV by 98 ns at every corner, and shaped edges of
-2.5 to 10 kOhm into 0.5 to 1 pF left the residue as it was (dac_edge, tt, with int1's Y2 to tail
-capacitor still in place, 44 to 45 uV against 43 uV unshaped). The DAC therefore switches REFP and REFN straight onto Y2A again, with the
-first-cut gates. The residue and the dac_edge row are covered in the notes on ddcc_int1.
+2.5 to 10 kOhm into 0.5 to 1 pF left the residue as it was (dac_edge, tt, schematic, with int1's
+Y2 to tail capacitor still in place, 44 to 45 uV against 43 uV unshaped). The DAC therefore
+switches REFP and REFN straight onto Y2A again, with the first-cut gates. The residue and the dac_edge row are covered in the notes on ddcc_int1.

@@ -20,11 +20,11 @@ a row of devices and a routing channel above it, from AVSS at the bottom to AVDD
 The pairs sit between the mirror and the tails, and R1 and R2 just below them, so that the nets
 of the X loop (x, n, p and the tails) stay short.
 
-Every terminal rises straight into its band's channel: each S/D column of a device continues as
-a Metal2 stub, the gates of a device are joined by a Metal1 bar over their heads, and the capacitors
-bring both plates down to Metal4. A channel has one Metal3 track a net, and a net that leaves its
-channel gets a Metal4 lane on the left side, where the ports are labelled at the lanes' bottom
-ends. AVDD and AVSS run on 2 um tracks and 6 um lanes, far wider than the 0.1 mA that int1 draws
+Every terminal rises straight into its band's channel: each S/D column of a device stays on
+Metal1 over the channel and rises from a via at its top end as a Metal2 stub, the gates of a device
+are joined by a Metal1 bar over their heads, and the capacitors bring both plates down to Metal4. A
+channel has one Metal3 track a net, and a net that leaves its channel gets a Metal4 lane on the left
+side. Each port is labelled at the lower end of its lane, which runs no further than its net. AVDD and AVSS run on 2 um tracks and 6 um lanes, far wider than the 0.1 mA that int1 draws
 needs, so that the tail mirrors see no supply drop between their sources.
 
 ## Matching
@@ -54,10 +54,12 @@ holds the two values in spice/integrator1.sp to it.
   first and fails when none is written.
 - With tracks and lanes at 0.8 um pitch, the extracted x, n, p and tail nets carried 450 to 580 fF
   each, much of it to one another, and no_clip at fast_hot read 65.2 mV (int1's X, 8 ns after a
-  DAC edge at +20 mV) against 40.7 mV on the schematic. Runs of the channel at +20 mV and
-  fast_hot with one group of nets' wiring taken out of the extracted netlist read 26.0 mV without
-  x and Z, 32.7 mV without the tails and 36.0 mV without n, p and gate_p. Tracks went to 1.5 um
-  pitch, lanes to 2.5 um, and the bands were reordered as above, which took x to 262 fF.
+  DAC edge at +20 mV) against 40.7 mV on the schematic. Tracks went to 1.5 um pitch and lanes to
+  2.5 um, and int1's figure in a channel run at +20 mV and fast_hot fell to 43.9 mV. The same run
+  with one group of nets' wiring taken out of that extracted netlist read 26.0 mV without x and Z,
+  32.7 mV without the tails and 36.0 mV without n, p and gate_p. The bands were then reordered as
+  above, which took x from 322 to 262 fF and int1's figure in that run to 32.4 mV. In CI the row
+  reads 40.2 mV, which is int2's.
 - Magic writes rppd without EXTBlock (111/0), and LVS then sees no resistor. layout/extblock.py
   adds it round every rppd body, as Magic's own output rule would.
 - CO was one 85 um MIM, over the 5625 um2 that the kit allows a device (MIM.g). It is now two
@@ -73,14 +75,13 @@ the loop's coefficient, and int1's output devices are referred to the bridge thr
 |---|---|---|---|---|
 | built | C1 40 x 72 um (312 pF), R1 = R2 = 25 kOhm | 256,456 | 2.24 | met |
 | 1 | C1 40 x 60 um (218 pF), R1 = R2 = 10 x 3.59 kOhm, tau1 kept | about 190,000 | 2.72 (output devices 2.13) | not run |
-| 2 | C1 40 x 63 um (240 pF), R1 = R2 = 10 x 3.26 kOhm, CMP, CMN and CO taken out | about 170,000 with 4 um dummies | 2.57 (output devices 1.93) | not run |
-| 3 | as 2, output idle 4 IB in place of 16/3 IB (MPSN 3 fingers) | about 170,000 with 4 um dummies | 2.40 (output devices 1.71) | startup 79.1 us at tt, against 50 |
+| 2 | C1 40 x 63 um (240 pF), R1 = R2 = 10 x 3.26 kOhm, CMP, CMN and CO taken out | about 170,000 with 4 um dummies (estimated, not drawn) | 2.57 (output devices 1.93) | not run |
+| 3 | as 2, output idle 4 IB in place of 16/3 IB (MPSN 3 fingers) | the same | 2.40 (output devices 1.71) | startup 79.1 us at tt, against 50 |
 
 Each attempt changed the schematic in a scratch copy and ran the benches on it at tt outside CI
 (attempt 3 also the integrators and dac_edge benches, which held int1's gain at 59.6 dB and read
 -13.7 uV). None was kept. Only attempt 3 fits the MIM budget and the noise row together, and it
-loses start-up: without the output stage's bypass capacitors and at the lower idle, int1's X no
-longer settles after each DAC edge within the bench's 50 mV, the same failure that the first cell
-showed before CO and CF were raised. A cell that meets all three needs an output stage with less
-flicker at Z, so that R1 can rise, which is a redesign of ddcc_int1 beyond this layout. The item
-stays in signoff/pending.
+loses start-up. Its cause was not traced; 78 us is what the bench read with the first cell, whose X
+did not settle after each DAC edge before CO and CF were raised. A cell that meets all three needs
+an output stage with less flicker at Z, so that R1 can rise, which is a redesign of ddcc_int1
+beyond this layout. The item stays in signoff/pending.

@@ -29,8 +29,9 @@ fast_hot, no longer for windup. Every failing point after 45 us lay between 0.10
 period after a DAC edge, where int1's X still trailed its 0.7 V step by 50 to 127 mV. The same
 tail gave x_track_mv above 50 mV in the channel bench. With int1's own cell the bench read 78 us
 at tt for the same reason. The X stage of that cell was reworked (see the notes on ddcc_int1),
-and the bench now settles at 5.64, 5.23 and 2.27 us at tt, slow_cold and fast_hot (schematic, in
-the CI run that the README quotes), set by VA reaching its target.
+and the bench now settles at 5.64, 5.23 and 2.27 us at tt, slow_cold and fast_hot (in the CI run
+that the README quotes, with int1 extracted; the schematic gave the same), set by VA reaching its
+target.
 
 ## Rail states after an overload
 A lossless integrator has no operating point inside its range, and once one sits at a rail the
@@ -79,8 +80,7 @@ The leakage of the por into each Z at the edge of the normal swing is printed by
 from two more por cells with their Z pins held at VCM ± 0.1 V and VCM ± 0.3 V, less the current that
 the same levels draw on bare nodes, which is the simulator's node shunt. It was 1.2 to 1.35 pA at tt
 before the shunt was added to the sign-off options. With the shunt the bench prints 12 to 27 pA at
-tt and up to 35 pA at fast_hot (CI run of commit 24a42ef). The bare nodes take out only the shunt
-on the Z pins, not those on the por's inner nodes, so these figures are not the por's own leakage
-alone. Both are under
-0.01 % of R2's current there (400 pA for int1, 0.1 V over 25 kOhm, and 100 pA for int2, 0.3 V
-over 300 kOhm).
+tt and up to 35 pA at fast_hot (schematic, CI run of commit 24a42ef). The bare nodes take out only
+the shunt on the Z pins, not those on the por's inner nodes, so these figures are not the por's own
+leakage alone. Both are under 0.01 % of R2's current there (400 pA for int1, 0.1 V over 25 kOhm,
+and 100 pA for int2, 0.3 V over 300 kOhm).
