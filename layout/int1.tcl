@@ -48,8 +48,8 @@ proc mos {kind name band x y w l nf gate even odd} {
     set left [expr {$x + ($kind eq "p" ? 0.62 : 0.0)}]
     set top [expr {$y + ($kind eq "p" ? 0.62 : 0.18) + $w}]
     set pitch [expr {$l + 0.38}]
-    # S/D columns stay on Metal1 over the channel, which halves the drain to source coupling of
-    # a wide device against Metal1 and Metal2 stacked; each rises from a via at its top end
+    # S/D columns stay on Metal1 over the channel, which cut a 40-finger pair device's drain to
+    # source coupling by a third against Metal1 and Metal2 stacked; each rises from a via at its top
     set landing [expr {$w >= 1.0 ? $top - 0.3 : $top - $w / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set column [expr {$left + 0.15 + $k * $pitch}]
@@ -123,7 +123,7 @@ proc supply_tap {kind net x1 x2 y} {
 }
 
 # ---------------------------------------------------------------------------
-# channels: one Metal3 track per net above each band, in the order the nets first appear
+# channels: one Metal3 track per net above each band, in the order of the nets' leftmost pins
 
 set tracks {}
 proc channel {band y} {
