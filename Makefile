@@ -3,7 +3,7 @@ PYTHON ?= python3
 PDK ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
+CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por clock_shifter
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -34,4 +34,4 @@ rbias avdd ibias 10meg
 vclk clk_src 0 pulse(0 {vdd} 10n 5n 5n {period/2-5n} {period})
 rclk clk_src clk 50
 
-xchan avdd 0 dvdd inp inn vcm refp refn ibias clk dout channel
+xchan avdd 0 dvdd inp inn vcm refp refn ibias clk dout dclk channel

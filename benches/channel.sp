@@ -14,7 +14,7 @@ kitad channel: bitstream mean at -20, 0 and +20 mV
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save dout dvdd xchan.xmod.x1 xchan.xmod.x2 xchan.va xchan.xmod.y2a xchan.xmod.y2b
+save dout dvdd dclk xchan.xmod.x1 xchan.xmod.x2 xchan.va xchan.xmod.y2a xchan.xmod.y2b
 + xchan.xmod.xint1.xcore.x xchan.xmod.xint2.x
 
 * 320 cycles each
@@ -32,7 +32,7 @@ foreach millivolts -20 0 20
   let int2_y2 = v(xchan.xmod.y2b)
   let int2_y3 = v(xchan.xmod.x1)
   set table = channel_{$millivolts}.txt
-  wrdata $table dout dvdd int1_x int1_y1 int1_y2 int1_y3 int2_x int2_y1 int2_y2 int2_y3
+  wrdata $table dout dvdd dclk int1_x int1_y1 int1_y2 int1_y3 int2_x int2_y1 int2_y2 int2_y3
 end
 .endc
 .end

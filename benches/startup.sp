@@ -37,7 +37,7 @@ vclk clk_full 0 pulse(0 1 10n 5n 5n {period/2-5n} {period})
 bclk clk_src 0 v = v(clk_full) * v(avdd_src)
 rclk clk_src clk 50
 
-xchan avdd 0 dvdd inp inn vcm refp refn ibias clk dout channel
+xchan avdd 0 dvdd inp inn vcm refp refn ibias clk dout dclk channel
 
 .control
 set num_threads=1

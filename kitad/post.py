@@ -27,8 +27,9 @@ def _terminals(table, stage):
 
 
 def channel(folder):
-    names = ["time", "dout", "dvdd"] + [f"{stage}_{terminal}" for stage in STAGES for terminal in TERMINALS]
+    names = ["time", "dout", "dvdd", "dclk"] + [f"{stage}_{terminal}" for stage in STAGES for terminal in TERMINALS]
     means, worst, lines = {}, 0.0, []
+    setup, hold = np.inf, np.inf
     averaged_from = bitstream.FIRST_EDGE + (CYCLES - AVERAGED) * bitstream.PERIOD
     averaged_to = bitstream.FIRST_EDGE + CYCLES * bitstream.PERIOD
     for millivolts, tag in INPUTS_MV.items():
@@ -38,6 +39,8 @@ def channel(folder):
         decided = bitstream.decisions(time, table["dout"], high, CYCLES)
         means[millivolts] = bitstream.mean_of_last(decided, AVERAGED)
         lines.append(f"mean_{tag} = {means[millivolts]:.6f}")
+        margins = bitstream.sampling_margins(time, table["dout"], table["dclk"], high, averaged_from, averaged_to)
+        setup, hold = min(setup, margins[0]), min(hold, margins[1])
         for stage in STAGES:
             error = tracking.tracking_error(*_terminals(table, stage))
             worst = max(worst, tracking.worst_tracking(time, error, averaged_from, averaged_to))
@@ -47,6 +50,9 @@ def channel(folder):
     lines.append(f"transfer_err = {transfer.transfer_err(means):.6f}")
     lines.append(f"rise_min = {transfer.rise_min(means):.6f}")
     lines.append(f"x_track_mv = {worst * 1e3:.3f}")
+    # DOUT around the decimator's clock, DCLK
+    lines.append(f"dout_setup_ns = {setup * 1e9:.2f}")
+    lines.append(f"dout_hold_ns = {hold * 1e9:.2f}")
     return lines
 
 

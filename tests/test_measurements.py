@@ -128,6 +128,62 @@ def test_transfer_needs_two_points():
         transfer.transfer_err({0.0: 0.0})
 
 
+# DOUT against DCLK
+
+def clock_wave(cycles, delay, high=1.2, phase=0.5):
+    """DCLK rising at phase of each period after the CLK edge, plus delay, and falling half a period later."""
+    time, level = [0.0], [0.0]
+    for cycle in range(cycles):
+        rise = EDGE + (cycle + phase) * PERIOD + delay
+        fall = rise + PERIOD / 2
+        time += [rise - 1e-12, rise + 1e-12, fall - 1e-12, fall + 1e-12]
+        level += [0.0, high, high, 0.0]
+    return np.array(time), np.array(level)
+
+
+def on_one_grid(*waves):
+    time = np.unique(np.concatenate([wave[0] for wave in waves]))
+    return [time] + [np.interp(time, *wave) for wave in waves]
+
+
+def test_sampling_margins_known():
+    decided = [1, -1, -1, 1, 1, -1, 1, -1] * 5
+    time, dout, dclk = on_one_grid(dout_wave(decided), clock_wave(len(decided), 3e-9))
+    setup, hold = bitstream.sampling_margins(time, dout, dclk, 1.2, 0, time[-1])
+    assert setup == pytest.approx(PERIOD / 2 - 2e-9, abs=1e-12)
+    assert hold == pytest.approx(PERIOD / 2 + 2e-9, abs=1e-12)
+
+
+def test_sampling_margins_take_the_rising_edge():
+    # DCLK rising 1 ns after DOUT moves: the falling edge would read half a period more
+    decided = [1, -1] * 10
+    time, dout, dclk = on_one_grid(dout_wave(decided), clock_wave(len(decided), 6e-9, phase=0))
+    setup, hold = bitstream.sampling_margins(time, dout, dclk, 1.2, 0, time[-1])
+    assert setup == pytest.approx(1e-9, abs=1e-12)
+    assert hold == pytest.approx(PERIOD - 1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("late", [1, 18])
+def test_sampling_margins_worst_edge_either_end(late):
+    decided = [1, -1] * 10
+    time, dout = dout_wave(decided)
+    moved = EDGE + late * PERIOD + DELAY
+    time = np.where(np.abs(time - moved) < 1e-11, time + 45e-9, time)
+    time, dout, dclk = on_one_grid((time, dout), clock_wave(len(decided), 3e-9))
+    setup, _ = bitstream.sampling_margins(time, dout, dclk, 1.2, 0, time[-1])
+    assert setup == pytest.approx(PERIOD / 2 - 47e-9, abs=1e-12)
+
+
+def test_sampling_margins_need_edges_and_changes():
+    time, dout, dclk = on_one_grid(dout_wave([1, -1] * 4), clock_wave(8, 3e-9))
+    with pytest.raises(MeasurementError, match="no rising edge"):
+        bitstream.sampling_margins(time, dout, np.zeros_like(time), 1.2, 0, time[-1])
+    with pytest.raises(MeasurementError, match="never changes"):
+        bitstream.sampling_margins(time, np.zeros_like(time), dclk, 1.2, 0, time[-1])
+    with pytest.raises(MeasurementError, match="equal arrays"):
+        bitstream.sampling_margins(time, dout[:-1], dclk, 1.2, 0, time[-1])
+
+
 # whole bench scripts
 
 def write_table(path, columns):
@@ -141,7 +197,8 @@ def channel_tables(folder):
     for tag, run in SIGNALS["channel"]["runs"].items():
         decided = np.array([1] * 20 + [1] * run["plus"] + [-1] * (300 - run["plus"]))
         dout = np.interp(time, *dout_wave(decided))
-        columns = {"time": time, "dout": dout, "dvdd": np.full_like(time, 1.2)}
+        dclk = np.interp(time, *clock_wave(322, 3e-9))
+        columns = {"time": time, "dout": dout, "dvdd": np.full_like(time, 1.2), "dclk": dclk}
         for stage in post.STAGES:
             error = np.zeros_like(time)
             for cycle, phase, where, volts in run["spikes"]:
@@ -161,6 +218,9 @@ def test_channel_script(tmp_path):
     assert float(figures["rise_min"]) == pytest.approx(expected["rise_min"], abs=1e-5)
     assert float(figures["x_track_mv"]) == pytest.approx(expected["x_track_mv"], abs=1e-3)
     assert float(figures["int1_z_start_m20_v"]) == pytest.approx(1.15, abs=1e-4)
+    # DOUT moves 5 ns after CLK rises and DCLK 3 ns after CLK falls, both smeared by the coarse grid
+    assert float(figures["dout_setup_ns"]) == pytest.approx(PERIOD / 2 * 1e9 - 2, abs=30)
+    assert float(figures["dout_hold_ns"]) == pytest.approx(PERIOD / 2 * 1e9 + 2, abs=30)
 
 
 def test_channel_script_missing_run_fails(tmp_path):
