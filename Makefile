@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted sim pytest test rules crossings clean
+.PHONY: all schematics netlists layout extracted sim pytest test rules crossings model clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -74,6 +74,12 @@ crossings: netlists extracted
 	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j 6 --out build/crossings || status=$$?; \
 	$(PYTHON) crossings/record.py build/crossings doc/crossings.md && exit $$status
+
+# quantisation-only SNDR of the nominal model, 204,800 cycles (about a minute)
+model:
+	@mkdir -p build/model
+	$(PYTHON) -m kitad.model --params model/ideal.json --tone 0.0125 200 --cycles 204800 --out build/model/ideal
+	$(PYTHON) -m kitad.sndr build/model/ideal/bits.txt
 
 clean:
 	rm -rf build

@@ -152,11 +152,11 @@ The extracted int1 slows each channel transient by 15 to 20 % against its schema
 
 ## Building and testing
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT`, GNU make,
-Python 3 with numpy, scipy, pytest and the KLayout module (requirements.txt), and `signoff`, the
-sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF
-PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in
-signoff/pending, which CI prints before the run.
+The project needs ngspice 45, xschem, Icarus Verilog 13, the IHP SG13G2 PDK 0.3.0 under
+`$PDK_ROOT`, GNU make, Python 3 with numpy, scipy, pytest and the KLayout module
+(requirements.txt), and `signoff`, the sign-off tool that judges every row of the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has failed only on rows listed in signoff/pending, which CI prints before the run.
 
 ```
 make sim     # the channel at typical at -20, 0 and +20 mV, with the three bitstream means
@@ -165,6 +165,7 @@ make crossings  # each block's shortest bench at the corner crossings, written t
 make layout  # int1 drawn by Magic into build/layout/int1.gds
 make rules   # LU.b and wide-metal spacing on build/layout/int1.gds
 make extracted  # int1's extraction through signoff, fingers joined by layout/merge_fingers.py
+make model   # quantisation-only SNDR of the channel model with its nominal parameters
 ```
 
 `make` alone netlists the leaf cells from their xschem schematics into build/. CI runs `.ci/run`,
@@ -178,7 +179,8 @@ which installs what the build uses and then calls `make test`.
 | spice/ | amplifier, integrators, modulator and channel |
 | benches/ | ngspice testbenches, one per bench of the sign-off configuration |
 | layout/ | the Magic script that draws int1, and our own layout rule checks (LU.b latch-up, wide-metal spacing) |
-| kitad/ | measurements in Python (bitstream mean, transfer, tracking, settling, noise shares) |
+| model/ | the real-number SystemVerilog model of the channel, and its nominal parameters |
+| kitad/ | measurements in Python (bitstream mean, transfer, tracking, settling, noise shares, SNDR), the model's driver and noise sequence |
 | tests/ | pytest tests, their hand-written cases, and the planted faults |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | doc/ | design description, design review table and design notes |

@@ -1,0 +1,157 @@
+# Channel model
+
+The model is a real-number SystemVerilog description of the channel that runs in Icarus Verilog
+(`iverilog -g2012`). It is what we use for records too long for the transistor channel, the
+204,800-cycle SNDR run first of all. Each block is one module in model/, and the top (channel.sv)
+steps them one clock period at a time. The modules hold their state in reals and expose update
+tasks and functions that the top calls in order, so no event ordering between real-valued ports is
+involved. kitad/model.py writes the setup, compiles and runs the model and reads the bits back.
+
+All voltages are taken against VCM = 1.1 V, in volts, and every other quantity is in SI units.
+
+## Equations
+
+| block | module | equation |
+|---|---|---|
+| bridge and amplifier | amplifier.sv | u = vin(t) + n(t), va = a0 + a1 u + a2 u^2 + a3 u^3 |
+| int1, int2 | integrator.sv | C dv/dt = i(w, d) + g v, w = x - vdac[d], i(w, d) = c0[d] + c1[d] w + c2[d] w^2 + c3[d] w^3, v held in [low, high] |
+| DAC edge | integrator.sv | C v steps by -(i_after - i_before) tau_edge(x), tau_edge(x) = p0 + p1 x + p2 x^2, one polynomial for rising and one for falling Y2 edges |
+| comparator | comparator.sv | d = (v_int2 > offset) at each rising clock edge t_k = 10 ns + k T |
+| DAC | dac.sv | vdac_int1[d] and vdac_int2[d], D = 1 puts the higher level on both integrators |
+
+x is VA for int1 and int1's v for int2. The loss g is signed, and a positive g is regenerative. i is
+the Z current as measured, so the common-mode sensitivity of the signal pair (c1 differing between
+the two DAC states) and odd-order compression (c3) enter without further terms. The edge term is
+the equivalent delay of kitad/edge.py, which treats each DAC edge as an ideal step at t_k plus a
+delay. With i evaluated at the present w just before and just after the edge, that delay is
+exactly the charge that the model adds.
+
+The run starts from the transistor channel's defined state. At t = 0 int1 sits at 0.25 x 10 x vin(0),
+int2 at 0 and the latch at D = 0, and the first rising edge comes at 10 ns. At each edge the
+comparator decides on int2, the edge charge is added to both integrators from their state before the
+edge, and the new decision is written as bit k. The period is then integrated at the new DAC state.
+A tone is evaluated at every sub-step, while the noise sample k is held over [t_k, t_k + T).
+
+Each period is integrated in 32 equal trapezoid sub-steps. The loss term is taken implicitly in the
+same step, so the update stays explicit in v. For a lossless integrator with a DC input the
+trapezoid rule is exact (w1 is constant and x2 is a ramp within a period), and the tests compare the
+model bit for bit with the ideal loop integrated in closed form over 3000 cycles, both for DC
+inputs and for the 200 Hz tone.
+
+## Parameter file
+
+The block benches write one JSON file a corner, and model/ideal.json holds the design's nominal
+values, written by hand. kitad/model.py rejects a file with a missing or unknown key, a list of the
+wrong length, a value that is not a finite number, a capacitance that is not positive, an empty
+clip range or DAC levels whose D = 1 level is not the higher one. The noise spectrum may be left out
+for a noiseless model.
+
+| key | meaning | how it is measured | ideal.json |
+|---|---|---|---|
+| period | clock period T | bench clock | 976.5625 ns |
+| vcm | common-mode reference | bench source | 1.1 V |
+| amplifier.a0 to a3 | DC transfer from the bridge to VA | DC sweep of the bridge over ±35 mV, cubic fit | 0, 10, 0, 0 |
+| noise.frequency, noise.density | input-referred spectrum at the bridge (V/sqrt(Hz), one-sided) | .noise of amplifier and int1 at the corner | absent |
+| int1.cap, int2.cap | integrating capacitor | the corner's C1 and C2 as loaded in the bench | 312 pF, 13 pF |
+| int1.current, int2.current | Z current against w at D = 0 and D = 1, coefficients c0 to c3 | Z held at VCM, w swept over the signal range at each DAC level, cubic fit | c1 = 40 uS and 3.33 uS |
+| int1.loss, int2.loss | residual conductance g | the integrators bench's pole and DC gain | 0 |
+| int1.low, int1.high, int2.low, int2.high | output range | where X or Z leaves its window at the corner | -0.9 V, 1.9 V |
+| int1.edge_rise, int1.edge_fall | equivalent delay p0, p1, p2 against VA | int1 with the real DAC, latch and inverters at three VA levels or more, delays from kitad/edge.py, quadratic fit | 0 |
+| int2.edge_rise, int2.edge_fall | as above against x1 | the same for int2 | 0 |
+| comparator.offset | decision threshold on int2 | comparator bench | 0 |
+| dac.int1, dac.int2 | Y2 levels at D = 0 and D = 1 | settled Y2 of the DAC bench under its integrator load | ±0.35 V, ±0.0875 V |
+
+With ideal.json, tau1 = R1 C1 = 7.8 us (7.99 T) and tau2 = 3.9 us (3.99 T).
+
+## Running it
+
+```
+python3 -m kitad.model --params model/ideal.json --dc 0.02 --cycles 320 --out build/model/p20
+python3 -m kitad.model --params model/ideal.json --tone 0.0125 200 --cycles 204800 --bits build/ideal.bits
+python3 -m kitad.sndr build/ideal.bits
+```
+
+`--noise-seed S` adds the noise of the file's spectrum. Without a seed the run is noiseless even if
+the file holds a spectrum, and a seed with no spectrum is an error. The command prints the number of
+cycles, the bitstream mean and the extremes of both integrators at the period ends, and exits
+non-zero on a bad file, a compile or run error, a missing bit or a value other than 0 or 1. The run
+folder (a temporary one unless `--out` is given) holds model.txt, the setup that the model reads
+line by line with each name checked, noise.txt, bits.txt and the vvp log. From Python, `kitad.model.run(params, cycles, vin=...)`
+or `tone=(amplitude, frequency)` returns the bits as an array of 0 and 1.
+
+`make model` runs the quantisation-only SNDR of ideal.json.
+
+## Noise sequence
+
+kitad/noise_sequence.py turns the (frequency, density) table into one sample a clock period. A
+record of white Gaussian noise from numpy's default generator with the given seed is shaped in the
+frequency domain by sqrt(S(f) fs / 2), with the density interpolated log-log. Below the table's
+lowest frequency the slope of its lowest decade is continued, since the .noise of these circuits is
+flicker there, and above the highest the last density is held. DC is set to zero. The record is at
+least 2^20 samples long, so it resolves 1 Hz at 1.024 MHz, and shorter runs take its first samples.
+A 320-cycle run therefore sees the same noise as the start of a 204,800-cycle run with the same seed.
+
+The tests shape a table of 40 nV/sqrt(Hz) with a 200 Hz flicker corner (2.44 uV from 1 Hz to 2 kHz)
+and check, averaged over eight seeds, that the rms from 1 Hz to 2 kHz and in the bands 100 Hz to
+1 kHz and 1 to 2 kHz is within 3 % of the table's integral, and 10 to 100 Hz within 7 %.
+
+## SNDR
+
+kitad/sndr.py maps the bits to ±1 and takes the last 204,800 of them through a periodic 4-term
+Blackman-Harris window. A coherent tone then falls in exactly seven bins, so for the 200 Hz tone
+(bin 40) bins 37 to 43 are the signal, bins 0 to 3 are DC, and noise and distortion are bins 4 to 400
+(2 kHz) without the signal's. Noise under the excluded bins is not counted, which reads about
+0.1 dB high for white noise. The function also returns the tone's in-phase amplitude as a fraction
+of full scale, signed against sin(2 pi f t) from the first bit, so a tone that comes out inverted
+shows as a negative amplitude.
+
+The tests run an ideal second-order modulator written in the test. With white input noise that
+dominates, the SNDR lands within 0.5 dB of the closed-form figure (tone power over the noise in the
+390 counted bins), and a third harmonic at -40 dBc reads 40.0 dB.
+
+## Results
+
+Every figure below comes from the model (Icarus Verilog 13.0, one core), with the commands above.
+
+| input | cycles | result | run time |
+|---|---|---|---|
+| +20 mV, ideal.json | 320 | mean of the last 300: +0.5667 (ideal +0.5714) | 0.4 s |
+| -20 mV, ideal.json | 320 | -0.5667 | 0.4 s |
+| 12.5 mV at 200 Hz, ideal.json | 204,800 | SNDR 95.98 dB (quantisation only), amplitude 0.357142 | 59 s |
+
+The architecture's Modulator section expects an in-band quantisation SNR of 96.6 to 99.2 dB from an
+ideal loop over ±20 % of tau. Our 95.98 dB is below that range because a quantisation-only figure of
+a 1-bit loop depends on the tone's starting phase. The same loop integrated in closed form in
+Python (as in the tests, not kept) gives 95.97 dB at phase 0 and 96.05, 97.10, 97.47 and 97.74 dB with
+the tone started 0.5, 1, 2 and 3 rad later. Scaling both taus by 0.8 and 1.2 gives 98.17 and 94.51 dB
+at phase 0, because the loop filter's zero at 1/(b2 tau1) moves with tau1.
+
+### Sub-step check
+
+Halving the sub-steps changes nothing in the 300-cycle means: at ±20 mV with ideal.json and with
+the hand-written corner-like case in tests/cases/model (every term non-zero, with and without its
+noise), 8, 16, 32 and 64 sub-steps gave the same bits over 320 cycles. The SNDR runs are below.
+
+| parameters | sub-steps | SNDR | run time |
+|---|---|---|---|
+| ideal.json | 8 | 96.27 dB | 17 s |
+| ideal.json | 16 | 95.82 dB | 30 s |
+| ideal.json | 32 | 95.98 dB | 59 s |
+| ideal.json | 64 | 96.07 dB | 113 s |
+| corner-like, noise seed 1 | 8 | 63.08 dB | 19 s |
+| corner-like, noise seed 1 | 16 | 62.99 dB | 34 s |
+| corner-like, noise seed 1 | 32 | 63.03 dB | 59 s |
+
+The differences between the ideal runs are mostly the loop's own sensitivity: any rounding change
+moves the bits after a few thousand cycles (the 8, 16 and 64 sub-step runs leave the 32 sub-step
+bits at cycles 4549, 13145 and 14509), and the result then scatters like the phase sweep above. We
+use 32 sub-steps, at which halving moves the ideal SNDR by 0.16 dB and the corner-like one by
+0.04 dB.
+
+## Run time
+
+The first version took 100 s for the 204,800-cycle run. Most of it went into automatic functions,
+which Icarus allocates on every call, and into evaluating each integrator's current twice a
+sub-step. The modules now use static functions and tasks (no module calls itself) and carry the
+current at the end of each sub-step over to the next, which brought the run to 59 s with the same
+bits.
