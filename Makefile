@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted sim pytest test rules crossings clean
+.PHONY: all schematics netlists layout extracted sim pytest test rules crossings decimator flow clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -74,6 +74,14 @@ crossings: netlists extracted
 	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j 6 --out build/crossings || status=$$?; \
 	$(PYTHON) crossings/record.py build/crossings doc/crossings.md && exit $$status
+
+# sinc3 decimator against its Python reference on the model's bitstream, and its reset test
+decimator:
+	$(PYTHON) -m kitad.decimator_bench build/decimator
+
+# the decimator through the kit's stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
