@@ -28,8 +28,8 @@ export PLACE_DENSITY = 0.60
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# The stock repair after CTS times ports against an ideal clock, so it is skipped and done
-# again in post_cts.tcl once the SDC has been read with the tree in place.
+# The stock repair after CTS is skipped and run in post_cts.tcl instead, after the SDC has been
+# read again with the clock propagated, so that port budgets follow the tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export KITAD_SDC = $(FLOW_DIR)/constraint.sdc

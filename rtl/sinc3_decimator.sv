@@ -1,8 +1,7 @@
-// sinc3 decimator by 256 for the modulator's bitstream, one 25-bit word every 256 input bits.
-// Three integrators run on every rising clock edge, and once in 256 edges the third one's value
-// passes through three combs into the output register, with valid high for that one cycle.
-// All arithmetic wraps modulo 2**25, which is exact because a word never exceeds 2**24.
-// The asynchronous reset is released through two synchronising registers.
+// sinc3 decimator by 256 for the modulator's bitstream, giving one 25-bit word every 256 input bits.
+// Three integrators add up the input on every rising clock edge, and once in 256 edges the third
+// one's value passes through three combs into the output register, with valid high for one cycle.
+// All sums wrap modulo 2**25, which is exact because a word never exceeds 2**24.
 module sinc3_decimator (
     input  logic        clk,
     input  logic        rst_n,

@@ -89,6 +89,14 @@ by 10 pF delay has run out. Once released it draws no current. Two detectors wat
 and re-arm the hold when either leaves its window, so the loop also comes back from a rail after
 an overload.
 
+## Decimator
+
+The sinc3 decimator by 256 is synthesisable SystemVerilog in rtl/, clocked by DCLK, which rises
+half a period after the comparator decides. It takes DOUT as 0 or 1 and gives 25-bit offset
+binary words from 0 to 2^24, with 2^23 for a zero input, one every 256 bits. An Icarus testbench
+compares it word for word with a Python reference, and the kit's stock OpenROAD flow places and
+routes it. The decimator notes have the word phase, the reset and the flow's figures.
+
 ## Departures from the plan's first values
 
 | item | plan | built | reason |
