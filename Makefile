@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por clock_shifter
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted sim pytest test rules crossings model clean
+.PHONY: all schematics netlists layout extracted sim pytest test rules crossings model decimator flow clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -80,6 +80,14 @@ model:
 	@mkdir -p build/model
 	$(PYTHON) -m kitad.model --params model/ideal.json --tone 0.0125 200 --cycles 204800 --out build/model/ideal
 	$(PYTHON) -m kitad.sndr build/model/ideal/bits.txt
+
+# sinc3 decimator against its Python reference on the model's bitstream, and its reset test
+decimator:
+	$(PYTHON) -m kitad.decimator_bench build/decimator
+
+# the decimator through the kit's stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
