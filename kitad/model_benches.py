@@ -72,13 +72,13 @@ def model_sndr():
 
     bits = model.run(parameters, SNDR_CYCLES, tone=TONE, noise_seed=NOISE_SEED, folder=folder / "model")
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
-    lines.append(f"sndr_db = {sndr.sndr_db(bits):.2f}")
+    lines.append(f"sndr_db = {sndr.sndr(bits).sndr_db:.2f}")
 
     # the same run without noise: quantisation and distortion alone
     quiet = dict(parameters)
     quiet.pop("noise")
     bits = model.run(quiet, SNDR_CYCLES, tone=TONE, folder=folder / "model_noiseless")
-    lines.append(f"sndr_noiseless_db = {sndr.sndr_db(bits):.2f}")
+    lines.append(f"sndr_noiseless_db = {sndr.sndr(bits).sndr_db:.2f}")
     return lines
 
 

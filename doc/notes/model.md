@@ -50,16 +50,20 @@ for a noiseless model.
 |---|---|---|---|
 | period | clock period T | bench clock | 976.5625 ns |
 | vcm | common-mode reference | bench source | 1.1 V |
-| amplifier.a0 to a3 | DC transfer from the bridge to VA | DC sweep of the bridge over ±35 mV, cubic fit | 0, 10, 0, 0 |
-| noise.frequency, noise.density | input-referred spectrum at the bridge (V/sqrt(Hz), one-sided) | .noise of amplifier and int1 at the corner | absent |
-| int1.cap, int2.cap | integrating capacitor | the corner's C1 and C2 as loaded in the bench | 312 pF, 13 pF |
-| int1.current, int2.current | Z current against w at D = 0 and D = 1, coefficients c0 to c3 | Z held at VCM, w swept over the signal range at each DAC level, cubic fit | c1 = 40 uS and 3.33 uS |
-| int1.loss, int2.loss | residual conductance g | the integrators bench's pole and DC gain | 0 |
-| int1.low, int1.high, int2.low, int2.high | output range | where X or Z leaves its window at the corner | -0.9 V, 1.9 V |
-| int1.edge_rise, int1.edge_fall | equivalent delay p0, p1, p2 against VA | int1 with the real DAC, latch and inverters at three VA levels or more, delays from kitad/edge.py, quadratic fit | 0 |
-| int2.edge_rise, int2.edge_fall | as above against x1 | the same for int2 | 0 |
-| comparator.offset | decision threshold on int2 | comparator bench | 0 |
-| dac.int1, dac.int2 | Y2 levels at D = 0 and D = 1 | settled Y2 of the DAC bench under its integrator load | ±0.35 V, ±0.0875 V |
+| amplifier.a0 to a3 | DC transfer from the bridge to VA | DC sweep of the bridge difference over ±30 mV with int1 as load, cubic fit | 0, 10, 0, 0 |
+| noise.frequency, noise.density | input-referred spectrum at the bridge (V/sqrt(Hz), one-sided) | the noise bench's .noise of amplifier and int1, run from 1 Hz to 1 MHz | absent |
+| int1.cap, int2.cap | capacitance at Z | imaginary part of the AC current into the source that holds Z at VCM, at 10 kHz, with the next stage as load | 312 pF, 13 pF |
+| int1.current, int2.current | Z current against w at D = 0 and D = 1, coefficients c0 to c3 | Z held at VCM, Y3 swept over VCM ± 0.25 V (the bridge's ±25 mV at VA) with the real DAC holding Y2, cubic fit | c1 = 40 uS and 3.33 uS |
+| int1.loss, int2.loss | residual conductance g | slope of the Z current against the held Z level over VCM ± 0.1 V, mean of the two DAC states | 0 |
+| int1.low, int1.high, int2.low, int2.high | output range | set to -0.9 V and 1.9 V, far outside the swing, so they act only on overload | -0.9 V, 1.9 V |
+| int1.edge_rise, int1.edge_fall | equivalent delay p0, p1, p2 against VA | the dac_edge deck (int1 with the amplifier, the real DAC, latch and inverters, a decision that flips every period) at -20, 0 and +20 mV, delays from kitad/edge.py, quadratic through the three mean delays | 0 |
+| int2.edge_rise, int2.edge_fall | as above against x1 | the same runs with int2's Z held by a sense source; x1 stays at VCM there, so only p0 is taken | 0 |
+| comparator.offset | decision threshold on int2 | the comparator with the DAC as load, clocked on a ramp of 20 uV a period through 1 kOhm, input at the first decision of 1 | 0 |
+| dac.int1, dac.int2 | Y2 levels at D = 0 and D = 1 | operating point of the DAC held in each state under its integrators | ±0.35 V, ±0.0875 V |
+
+The block benches are benches/model_blocks.sp and benches/model_comparator.sp, with the noise and
+dac_edge decks of the rows run again with the changes that kitad/characterise.py names. It runs
+them through the sign-off header and cells of its corner, so int1 is the extracted netlist there.
 
 With ideal.json, tau1 = R1 C1 = 7.8 us (7.99 T) and tau2 = 3.9 us (3.99 T).
 
