@@ -8,7 +8,7 @@ CELLS := ddcc_amp ddcc_int ddcc_int1 comparator dac bias por
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted sim pytest test rules crossings clean
+.PHONY: all schematics schematic-plots netlists layout extracted sim pytest test rules crossings clean
 all: netlists
 
 schematics: $(CELLS:%=xschem/%.sch)
@@ -16,6 +16,12 @@ netlists: $(CELLS:%=build/%.spice) build/int1.spice
 
 xschem/%.sch: xschem/%.py xschem/schematic.py
 	$(PYTHON) $<
+
+# each leaf schematic as xschem draws it, for the datasheet
+schematic-plots: $(CELLS:%=doc/schematics/%.png)
+doc/schematics/%.png: xschem/%.sch doc/schematics/render.py
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) doc/schematics/render.py $*
 
 # xschem comments out the top .subckt lines; restore them so the netlist is a cell
 build/%.spice: xschem/%.sch

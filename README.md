@@ -165,6 +165,7 @@ make crossings  # each block's shortest bench at the corner crossings, written t
 make layout  # int1 drawn by Magic into build/layout/int1.gds
 make rules   # LU.b and wide-metal spacing on build/layout/int1.gds
 make extracted  # int1's extraction through signoff, fingers joined by layout/merge_fingers.py
+make schematic-plots  # each leaf schematic as xschem draws it, into doc/schematics/ (ImageMagick, gdk-pixbuf)
 ```
 
 `make` alone netlists the leaf cells from their xschem schematics into build/. CI runs `.ci/run`,
@@ -181,4 +182,4 @@ which installs what the build uses and then calls `make test`.
 | kitad/ | measurements in Python (bitstream mean, transfer, tracking, settling, noise shares) |
 | tests/ | pytest tests, their hand-written cases, and the planted faults |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | design description, design review table and design notes |
+| doc/ | datasheet, design description, design review table, design notes and the schematic pictures |
