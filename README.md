@@ -176,6 +176,7 @@ make extracted  # int1's extraction through signoff, fingers joined by layout/me
 make model   # quantisation-only SNDR of the channel model with its nominal parameters
 make decimator  # the RTL against the sinc3 reference on the model's bitstream, and the reset test
 make flow    # the decimator through the stock OpenROAD flow, timed at the slow and fast corners
+make schematic-plots  # each leaf schematic as xschem draws it, into doc/schematics/ (ImageMagick, gdk-pixbuf)
 ```
 
 `make` alone netlists the leaf cells from their xschem schematics into build/. CI runs `.ci/run`,
@@ -195,4 +196,4 @@ which installs what the build uses and then calls `make test`.
 | kitad/ | measurements in Python (bitstream mean, transfer, tracking, settling, noise shares, SNDR), the model's driver and noise sequence, the sinc3 reference and the decimator bench |
 | tests/ | pytest tests, their hand-written cases, and the planted faults |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | design description, design review table and design notes |
+| doc/ | datasheet, design description, design review table, design notes and the schematic pictures |
