@@ -147,8 +147,13 @@ draw_nand(nand("SET", "q", "setb", "qb", "NAND of setb: sets q"), 1900, "setb", 
 draw_nand(nand("RESET", "qb", "resetb", "q", "NAND of resetb: resets q"), 2250, "resetb", "q")
 
 # DAC drivers
+# DB rises slowly on purpose. On a falling Y2 edge the REFP gate's PMOS then holds Y2 at REFP
+# about 1.2 ns longer, which lowers int1's rise-to-fall residue of edge charge by as much at every
+# corner. The residue's product with the transition density is then nearly linear in the input
+# (dac_edge row), and the model's SNDR gains about 3 dB.
 draw_inverter(inverter("D", "D", "qb", "0.3u", "0.9u", why="DAC gates, full AVDD swing"), 2600)
-draw_inverter(inverter("DB", "DB", "q", "0.3u", "0.9u", why="DAC gates, full AVDD swing"), 2850)
+draw_inverter(inverter("DB", "DB", "q", "0.3u", "0.3u", lp="0.9u",
+                       why="P 0.3/0.9: slow rise delays the falling Y2 edge"), 2850)
 sheet.label((2580, 310), "qb", right=False)
 sheet.label((2830, 310), "q", right=False)
 
