@@ -121,3 +121,31 @@ each port's lane at its net took the residue to 5.43, 3.13 and 3.78 ns and the c
 left -25.6 uV, so the gate-to-well term that Magic's IHP extraction adds for every FET (its poly
 area and edge over the well at the field rate, 87 aF/um2 and 45 aF/um, beside the model's own)
 is not what moves the residue. The row stays open.
+
+## Skewed DAC drive
+The model shows what the residue costs. With the comparator as it was, the model_sndr bench read
+66.64 dB at slow_cold and 67.50 dB at fast_hot (quantisation and distortion alone 66.95 and 67.88
+dB), against the 68 dB of the SNDR row. A scratch Python copy of the model's equations (not kept),
+run on the same parameters with each term switched off in turn, put most of it on the edges. With
+equal rise and fall delays it gave 82 and 72 dB, and with only the falling edge moved later by 1 to
+2 ns, 71 to 77 dB.
+The mean residue is what multiplies the change of transition density with the input, so taking
+part of it out also straightens the dac_edge curvature.
+
+We delay the falling Y2 edge in the comparator's DB driver. When DB rises slowly, the REFP gate's
+PMOS keeps Y2 at REFP for that time before the REFN gate's NMOS takes over, and the rising edge
+(driven by D) is left as it was. The delay comes from the driver's PMOS length and tracks the
+corners about as the residue does. Each variant below is from the same benches (dac_edge at the
+three corners, model_sndr at slow_cold and fast_hot), int1 extracted, outside CI:
+
+| DB driver PMOS | r at -20, 0, +20 mV, tt (ns) | curvature_uv tt, slow_cold, fast_hot | model sndr_db slow_cold, fast_hot |
+|---|---|---|---|
+| 0.9/0.45 um (as D's) | 5.43, 3.13, 3.78 | -23.2, -32.6, -18.7 | 66.64, 67.50 |
+| 0.3/1.2 um | 3.81, 1.54, 2.19 | 11.3, 4.8, 15.3 | 70.20, 71.23 |
+| 0.3/1.0 um | 4.11, 1.84, 2.48 | 4.8, -2.1, 9.0 | not run |
+| 0.3/0.9 um (installed) | 4.26, 1.98, 2.63 | 1.6, -5.2, 5.8 | 70.77, 70.02 |
+
+The first row's dac_edge figures are those of the CI run of commit fb146af. The installed
+0.3/0.9 um moves every residue by about 1.2 ns and meets the dac_edge row at all three corners.
+The planted fault refn_gate_narrow (the REFN gate's NMOS at 0.3 um) slows the same falling edge
+by far more and reads 63.90 and 67.45 dB in the model.
