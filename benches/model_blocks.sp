@@ -29,14 +29,19 @@ xbias_b ibias_b ib_spare ib_int1 ib_int2 avdd 0 bias
 vspare ib_spare avdd 0
 
 * amplifier on a balanced bridge, the input difference in series with INP
+* It has a VCM network of its own, as on the board, because its X and Z currents return through
+* VCM's 50 Ohm and move VA against the DAC levels by about 1 % of the signal.
+vvcma vcma_src 0 {vcm}
+rvcma vcma_src vcma 50
+cvcma vcma 0 100n
 rtp vexc bridgep {rarm}
 rbp bridgep 0 {rarm}
 rtn vexc inn {rarm}
 rbn inn 0 {rarm}
 vdiff inp bridgep 0
-xamp inp inn va vcm ib_amp avdd 0 amplifier
-xload1 va vcm zload1 vcm ib_load1 avdd 0 integrator1
-vholdload1 zload1 vcm 0
+xamp inp inn va vcma ib_amp avdd 0 amplifier
+xload1 va vcma zload1 vcma ib_load1 avdd 0 integrator1
+vholdload1 zload1 vcma 0
 
 * DAC held in one state
 vd d 0 {state*vdd}
@@ -61,9 +66,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* amplifier transfer
+* amplifier transfer and DAC levels, against the reference sources rather than the VCM node
 dc vdiff -30m 30m 2.5m
-let out = v(va) - v(vcm)
+let out = v(va) - v(vcma_src)
 wrdata amplifier_dc.txt out
 
 * each DAC state: levels at Y2, Z currents against Y3 and against Z
@@ -71,8 +76,8 @@ foreach state 0 1
   alterparam state=$state
   reset
   op
-  let int1_level = v(y2a) - v(vcm)
-  let int2_level = v(y2b) - v(vcm)
+  let int1_level = v(y2a) - v(vcm_src)
+  let int2_level = v(y2b) - v(vcm_src)
   wrdata dac_{$state}.txt int1_level int2_level
 
   dc vy3a 0.8 1.4 10m

@@ -6,7 +6,7 @@ a second-order continuous-time delta-sigma modulator clocked at 1.024 MHz. Both 
 modulator are single DDCCs as well, made lossless by their own Y1 feedback, with grounded rppd
 resistors and a grounded cap_cmim capacitor. A StrongARM comparator decides on the rising CLK
 edge, a transmission-gate DAC feeds the decision back to both integrators, and the bitstream
-leaves at DVDD level for a sinc3 decimator by 256, which will give 4 kS/s words from a 2 kHz
+leaves at DVDD level for a sinc3 decimator by 256, which gives 4 kS/s words from a 2 kHz
 band. All analog devices are sg13_hv MOS on one 3.0 to 3.6 V supply.
 
 ```
@@ -41,17 +41,18 @@ the DAC level drives each integrator's Y2.
 | IBIAS | 5 uA into the pin | bias current |
 | CLK | 0 to AVDD, 1.024 MHz | modulator clock, decision on the rising edge |
 | DOUT | 0 to DVDD | bitstream, 1 when the bridge input is positive, valid from a few ns after the rising CLK edge until the next one |
-| DCLK | 0 to DVDD | decimator clock, CLK through an hv inverter on DVDD like DOUT's, so DCLK rises when CLK falls (planned) |
+| DCLK | 0 to DVDD | decimator clock, CLK through an hv inverter on DVDD like DOUT's, so DCLK rises when CLK falls |
 
-The decimator is not built yet. It will run on DVDD and sample DOUT on the rising DCLK edge, half
-a period after the decision, with these ports:
+The sinc3 decimator (rtl/sinc3_decimator.sv) runs on DVDD from DCLK and registers DOUT on DCLK's
+rising edge, half a period after the comparator decides. Its ports are:
 
-| port | direction | use |
-|---|---|---|
-| clock | in | DCLK, 1.024 MHz |
-| reset, active low | in | decimator reset |
-| word | out | 25 bits, sinc3 of DOUT decimated by 256 |
-| word valid | out | strobe, once per word (4 kS/s) |
+| port | direction | width | use |
+|---|---|---|---|
+| clk | in | 1 | DCLK, 1.024 MHz |
+| rst_n | in | 1 | asynchronous reset, active low, released through two synchronising registers |
+| din | in | 1 | DOUT |
+| word | out | 25 | sinc3 of DOUT by 256, offset binary: 2^23 (1 + v / 35 mV) for a settled input v |
+| valid | out | 1 | high for one DCLK cycle after each new word (4 kS/s) |
 
 ## Operating conditions
 

@@ -50,7 +50,7 @@ for a noiseless model.
 |---|---|---|---|
 | period | clock period T | bench clock | 976.5625 ns |
 | vcm | common-mode reference | bench source | 1.1 V |
-| amplifier.a0 to a3 | DC transfer from the bridge to VA | DC sweep of the bridge difference over ±30 mV with int1 as load, cubic fit | 0, 10, 0, 0 |
+| amplifier.a0 to a3 | DC transfer from the bridge to VA | DC sweep of the bridge difference over ±30 mV with int1 as load and a VCM network of its own, VA taken against the VCM source, cubic fit | 0, 10, 0, 0 |
 | noise.frequency, noise.density | input-referred spectrum at the bridge (V/sqrt(Hz), one-sided) | the noise bench's .noise of amplifier and int1, run from 1 Hz to 1 MHz | absent |
 | int1.cap, int2.cap | capacitance at Z | imaginary part of the AC current into the source that holds Z at VCM, at 10 kHz, with the next stage as load | 312 pF, 13 pF |
 | int1.current, int2.current | Z current against w at D = 0 and D = 1, coefficients c0 to c3 | Z held at VCM, Y3 swept over VCM ± 0.25 V (the bridge's ±25 mV at VA) with the real DAC holding Y2, cubic fit | c1 = 40 uS and 3.33 uS |
@@ -59,7 +59,13 @@ for a noiseless model.
 | int1.edge_rise, int1.edge_fall | equivalent delay p0, p1, p2 against VA | the dac_edge deck (int1 with the amplifier, the real DAC, latch and inverters, a decision that flips every period) at -20, 0 and +20 mV, delays from kitad/edge.py, quadratic through the three mean delays | 0 |
 | int2.edge_rise, int2.edge_fall | as above against x1 | the same runs with int2's Z held by a sense source; x1 stays at VCM there, so only p0 is taken | 0 |
 | comparator.offset | decision threshold on int2 | the comparator with the DAC as load, clocked on a ramp of 20 uV a period through 1 kOhm, input at the first decision of 1 | 0 |
-| dac.int1, dac.int2 | Y2 levels at D = 0 and D = 1 | operating point of the DAC held in each state under its integrators | ±0.35 V, ±0.0875 V |
+| dac.int1, dac.int2 | Y2 levels at D = 0 and D = 1 | operating point of the DAC held in each state under its integrators, against the VCM source | ±0.35 V, ±0.0875 V |
+
+Voltages are taken against the VCM source (1.1 V), not the VCM node, because int1 integrates VA
+against the DAC levels, which come from their own sources. The amplifier's X and Z currents
+return through VCM's 50 Ohm and move the node, and VA with it, by about 4 mV at +20 mV, which is
+1 % of gain that the node-referred transfer did not show. Before this change the model's 300-cycle
+means at ±20 mV sat 4 to 6 counts inside the transistors' (0.013 to 0.02 apart).
 
 The block benches are benches/model_blocks.sp and benches/model_comparator.sp, with the noise and
 dac_edge decks of the rows run again with the changes that kitad/characterise.py names. It runs
