@@ -56,7 +56,12 @@ present idle, and the groups under their lines pay for it.
 The comparator is a PMOS-input StrongARM that decides on the rising CLK edge, followed by
 inverters and a NAND latch whose nodes q and qb hold the decision for the whole period. hv
 inverters drive D and DB at AVDD for the DAC gates. DOUT comes from one hv inverter on DVDD, so
-no thin-oxide gate and no well tied to AVDD sees the 3.3 V swing. The DAC puts REFP or REFN on
+no thin-oxide gate and no well tied to AVDD sees the 3.3 V swing, and the clock_shifter cell gives
+the decimator its clock DCLK from the same stage. DB's driver rises slowly on purpose (a PMOS of
+0.3/0.9 um), so that a falling Y2 edge arrives about 1.2 ns later than a rising one. That takes
+part of int1's rise-to-fall residue of edge charge out at every corner, which the edge error
+would otherwise turn into a second harmonic through the transition density (see the notes on
+ddcc_int1). The DAC puts REFP or REFN on
 int1's Y2 through transmission gates, and the 5/8 or 3/8 tap of an 8 x 25 kOhm ladder on int2's
 Y2. The NMOS of each gate carries REFN alone, so it is sized for equal settling both ways.
 
@@ -88,6 +93,17 @@ por cell therefore holds x1 and x2 at VCM until VCM has risen past an NMOS thres
 by 10 pF delay has run out. Once released it draws no current. Two detectors watch x1 and x2
 and re-arm the hold when either leaves its window, so the loop also comes back from a rail after
 an overload.
+
+## Model
+
+Records too long for the transistor channel, above all the 204,800-cycle SNDR run, go through a
+real-number SystemVerilog model in Icarus (model/), one module a block. At each corner the
+model_sndr and agreement benches first run the block benches (kitad/characterise.py) through the
+same cells as every other bench, int1 extracted, and fit the amplifier's transfer, each
+integrator's Z current against its input at both DAC states, its capacitance and loss, the
+equivalent delay of each DAC edge against VA, the DAC levels and the comparator's threshold. The
+noise enters as a seeded sequence shaped from the corner's .noise spectrum. The model notes give
+the equations and the measurement behind each parameter.
 
 ## Decimator
 
