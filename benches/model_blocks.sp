@@ -30,7 +30,7 @@ vspare ib_spare avdd 0
 
 * amplifier on a balanced bridge, the input difference in series with INP
 * It has a VCM network of its own, as on the board, because its X and Z currents return through
-* VCM's 50 Ohm and move VA against the DAC levels by about 1 % of the signal.
+* VCM's 50 Ohm and move VA against the DAC levels by about 2 % of the signal.
 vvcma vcma_src 0 {vcm}
 rvcma vcma_src vcma 50
 cvcma vcma 0 100n

@@ -63,8 +63,8 @@ for a noiseless model.
 
 Voltages are taken against the VCM source (1.1 V), not the VCM node, because int1 integrates VA
 against the DAC levels, which come from their own sources. The amplifier's X and Z currents
-return through VCM's 50 Ohm and move the node, and VA with it, by about 4 mV at +20 mV, which is
-1 % of gain that the node-referred transfer did not show. Before this change the model's 300-cycle
+return through VCM's 50 Ohm and move the node, and VA with it, by about 5 mV at +20 mV. That is
+2.4 % of gain (a1 of 10.22 against 9.98 at tt) that the node-referred transfer did not show. Before this change the model's 300-cycle
 means at ±20 mV sat 4 to 6 counts inside the transistors' (0.013 to 0.02 apart).
 
 The block benches are benches/model_blocks.sp and benches/model_comparator.sp, with the noise and
