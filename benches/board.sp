@@ -35,3 +35,7 @@ vclk clk_src 0 pulse(0 {vdd} 10n 5n 5n {period/2-5n} {period})
 rclk clk_src clk 50
 
 xchan avdd 0 dvdd inp inn vcm refp refn ibias clk dout dclk channel
+
+* the decimator's DOUT and DCLK inputs with their wiring
+xcdout dout 0 cparasitic C=10f
+xcdclk dclk 0 cparasitic C=10f

@@ -39,6 +39,10 @@ rclk clk_src clk 50
 
 xchan avdd 0 dvdd inp inn vcm refp refn ibias clk dout dclk channel
 
+* the decimator's DOUT and DCLK inputs with their wiring
+xcdout dout 0 cparasitic C=10f
+xcdclk dclk 0 cparasitic C=10f
+
 .control
 set num_threads=1
 set wr_singlescale
