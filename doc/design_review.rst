@@ -97,9 +97,13 @@ unless the row names another run.
      - The dac_edge bench drives int1 with the real DAC, comparator, latch and inverters at three VA
        levels and prints r(v), e(v) and their second difference, a row of the project's own
        configuration at 8 uV. Shaped DAC edges, a capacitor from Y2 to the signal tail, and int1's X
-       stage were tried. The row is still missed (about 13 uV at fast_hot), because the residue's
-       change with VA stays near 1.8 ns. See the notes on ddcc_int1.
-     - dac_edge row at every corner, listed as missed in the pending list
+       stage were tried, and the residue's change with VA stayed near 1.8 ns. The comparator's DB
+       driver now rises slowly, which delays every falling Y2 edge by about 1.2 ns and takes that
+       much of the mean residue out. The row is met at every corner with int1 extracted (5.8 uV
+       at worst, CI run of e10fbbe), and the model's SNDR gained 2.5 to 4.1 dB. See the notes on
+       ddcc_int1.
+     - dac_edge row at every corner, and the model_sndr bench, whose parameters take each edge's
+       equivalent delay
    * - R12
      - The pair wells tied to their tails carry a junction to the substrate that neither the wire
        loads nor the extraction held.
@@ -220,5 +224,5 @@ unless the row names another run.
        drain coupling through the 40-finger devices), then the tails and n and p. The S/D
        columns now stay on Metal1 over the channel and each port's lane ends at its net. The
        gate-to-well capacitance that Magic's IHP extraction adds under every FET was taken out
-       in one run and does not move the figure.
+       in one run and does not move the figure. The skewed DAC drive of R11 then met the row.
      - dac_edge bench; ddcc_int1 notes

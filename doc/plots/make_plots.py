@@ -59,7 +59,7 @@ axis.plot(time, table["hold"] / table["avdd"], label="hold (share of AVDD)", lw=
 axis.set_xlabel("time (us)")
 axis.set_ylabel("V")
 axis.legend(fontsize=8)
-axis.set_title("recovery from int1's Z at its upper rail, 0 mV, tt (int1 extracted, the rest schematic)")
+axis.set_title("recovery from int1's upper rail, 0 mV, tt (int1 extracted)")
 figure.tight_layout()
 figure.savefig(here / "recovery_tt.png", dpi=80)
 

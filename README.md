@@ -67,38 +67,49 @@ beside the device.
 
 ## Results
 
-Every figure below comes from the CI runs of `make test` on clean clones of commits fb146af and
-e7663e4 on 2026-12-25, which gave the same figure for every row. In both, both configurations
-ended in SIGNOFF OPEN and all three planted faults were caught. int1 (ddcc_int1 with R1, R2 and
-C1) runs from its extracted layout, and every other block from its schematic (leaf cells netlisted from xschem with estimated wire loads, levels above as
-SPICE). No figure comes from the model yet. The worst value over the corners that each row names
-is given, with its corner.
+Every figure below comes from the CI run of `make test` on a clean clone of commit e10fbbe on
+2026-12-25. signoff/kitad.toml ended in SIGNOFF PASS, and signoff/int1.toml in SIGNOFF OPEN on the
+one item that signoff/pending lists for it (the kit's recommended MIM area, below). All five
+planted faults were caught (three in circuits, one of them through the model's SNDR, one in the
+layout and one in the logic). int1 (ddcc_int1 with R1, R2 and C1) runs from its
+extracted layout, and every other block from its schematic (leaf cells netlisted from xschem with
+estimated wire loads, levels above as SPICE). The SNDR and agreement rows come from the model,
+whose parameters the same run took from block benches at each corner. The worst value over the
+corners that each row names is given, with its corner. The datasheet gives the source of every
+row and the main curves.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -0.91 to +0.81 mV | tt | met |
-| cmrr, worst of 30 samples | ≥ 66 dB (stretch 75) | 106.8 dB | tt | met, stretch met |
-| int1_gain | ≥ 40 dB | 60.05 dB | fast_hot | met |
-| int2_gain | ≥ 40 dB | 62.4 dB | fast_hot | met |
-| int1_pole | ≤ 0.01 | 0.00099 | fast_hot | met |
-| int2_pole | ≤ 0.01 | 0.00075 | fast_hot | met |
-| noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | met |
-| idd at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | met |
-| converts | ≤ 0.06 | 0.0152 | tt | met |
-| monotonic | ≥ 0.0066 | 0.58 | tt | met |
-| no_clip | ≤ 50 mV | 40.2 mV | fast_hot | met |
-| ia_stable | ≤ 1 % | 0.60 % | fast_hot | met |
-| startup | ≤ 50 us | 5.64 us | tt | met |
-| dac_edge (project row) | within ±8 uV | -32.6 uV | slow_cold | missed, pending |
-| recovery (project row) | ≤ 50 us | 18.2 us | slow_cold | met |
-| int1_gain of the drawn cell alone (int1 configuration) | ≥ 40 dB | 60.05 dB | fast_hot | met |
-| sndr, agreement | | not built | | pending |
-| decimator_bench, decimator_words, decimator_reset | 0, ≥ 64, 0 | not run, the bench reads the model's bitstream | | pending |
-| flow_routed, flow slacks | 0, ≥ 0 ns | not in these runs, see below | | met outside CI |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -0.81 to +0.72 mV | tt | schematic, int1 extracted | met |
+| cmrr, worst of 30 samples | ≥ 66 dB (stretch 75) | 105.6 dB | tt | schematic, int1 extracted | met, stretch met |
+| int1_gain | ≥ 40 dB | 60.05 dB | fast_hot | schematic, int1 extracted | met |
+| int2_gain | ≥ 40 dB | 62.4 dB | fast_hot | schematic, int1 extracted | met |
+| int1_pole | ≤ 0.01 | 0.00099 | fast_hot | schematic, int1 extracted | met |
+| int2_pole | ≤ 0.01 | 0.00075 | fast_hot | schematic, int1 extracted | met |
+| noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | .noise estimate, schematic, int1 extracted | met |
+| sndr, 12.5 mV at 200 Hz | ≥ 68 dB (stretch 72) | 69.97 dB | fast_hot | model | met, stretch missed |
+| idd at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | schematic, int1 extracted | met |
+| converts | ≤ 0.06 | 0.0152 | tt | schematic, int1 extracted | met |
+| monotonic | ≥ 0.0066 | 0.573 | slow_cold | schematic, int1 extracted | met |
+| no_clip | ≤ 50 mV | 40.0 mV | fast_hot | schematic, int1 extracted | met |
+| agreement at ±20 mV | ≤ 0.02 | 0.0067 | slow_cold, fast_hot | model against schematic, int1 extracted | met |
+| ia_stable | ≤ 1 % | 0.60 % | fast_hot | schematic, int1 extracted | met |
+| startup | ≤ 50 us | 5.64 us | tt | schematic, int1 extracted | met |
+| decimator_bench, decimator_words, decimator_reset | 0, ≥ 64, 0 | 0, 88, 0 | | RTL in Icarus | met |
+| flow_routed | 0 | 0 | | OpenROAD | met |
+| flow slack, setup and hold, slow corner | ≥ 0 ns | 454.16, 0.287 ns | | OpenROAD | met |
+| flow slack, setup and hold, fast corner | ≥ 0 ns | 456.54, 0.121 ns | | OpenROAD | met |
+| dac_edge (project row) | within ±8 uV | 5.83 uV | fast_hot | schematic, int1 extracted | met |
+| recovery (project row) | ≤ 50 us | 18.2 us | slow_cold | schematic, int1 extracted | met |
+| int1_gain of the drawn cell alone (int1 configuration) | ≥ 40 dB | 60.05 dB | fast_hot | extracted layout | met |
 
-At tt the 300-cycle bitstream means are -0.5800, +0.0067 and +0.5867 at -20, 0 and +20 mV, against
--0.5714, 0 and +0.5714 for a full scale of 35 mV. The noise bench prints the split of the 2.24 uV
-by the groups of the noise budget:
+At tt the 300-cycle bitstream means of the transistor channel are -0.5800, 0.0000 and +0.5867 at -20, 0 and
++20 mV, against -0.5714, 0 and +0.5714 for a full scale of 35 mV, and the model's are -0.5800 and +0.5867
+at ±20 mV. The model's SNDR is 71.01 dB at slow_cold and 69.97 dB at fast_hot (73.00 and 73.87 dB
+without noise), so the stretch row of 72 dB is missed by noise at both corners. With the
+nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB (`make model` at commit f1394ed, whose model and driver are unchanged since).
+
+The noise bench prints the split of the 2.24 uV by the groups of the noise budget:
 
 | group | uV rms | share of the power |
 |---|---|---|
@@ -112,30 +123,29 @@ by the groups of the noise budget:
 | int1 resistors | 0.59 | 7.0 % |
 | the rest | 0.47 | 4.5 % |
 
-The decimator's flow was not part of those CI runs. `make flow` on commit a4e5dac gave no route
-violation, setup and hold slack of 454.158 and 0.287 ns at the slow corner and 456.542 and
-0.121 ns at the fast one, with the 5 % derate (design notes on the decimator).
+The dac_edge row is met since the comparator's DB driver rises slowly on purpose, which moves a
+falling Y2 edge about 1.2 ns later and takes that much of int1's rise-to-fall residue out. The
+same change raised the model's SNDR by 2.5 to 4.1 dB at slow_cold and fast_hot (design notes on
+ddcc_int1).
 
-With 2.24 uV of noise in the band, the 12.5 mV tone (8.84 mV rms) can reach at most 71.9 dB
-before quantisation and distortion, against the 68 dB of the SNDR row. The SNDR row itself waits
-for the model. The dac_edge row was missed on the schematic (13.5 uV at fast_hot), because int1's
-rise-to-fall residue changes by about 1.8 ns with VA. With int1 extracted the residue grows by
-about 2 ns and its dip at 0 mV deepens, so the curvature reads -18.7 to -32.6 uV. The attempts and
-the runs that trace the change to the pair sources' wiring are in the design notes on ddcc_int1.
+![Model output spectra](doc/plots/spectrum.png)
+
+![Transfer](doc/plots/transfer.png)
 
 ![Channel at tt, +20 mV](doc/plots/channel_tt_p20.png)
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
-Both plots come from the CI run of commit fb146af and are written by doc/plots/make_plots.py
-(which needs matplotlib). In the start-up plot the integrators are held at VCM until the hold lets
-go, and VA shows the kick of each DAC edge through int1's input pair.
+The plots come from the CI run of commit e10fbbe and are written by doc/plots/make_plots.py
+(which needs matplotlib), which also draws the noise density and a recovery from int1's rail for
+the datasheet. In the start-up plot the integrators are held at VCM until the hold lets go, and VA
+shows the kick of each DAC edge through int1's input pair.
 
-In that run a 320-cycle channel transient took 333 to 385 s of CPU at tt, 335 to 383 s at
-slow_cold and 321 to 369 s at fast_hot, over the budget of 4 CPU minutes, which is listed as open
-(254 to 315 s with int1 on its schematic). The whole CI run took 21 minutes of wall time on 8
-cores. The corner crossings, run once outside CI on the schematic of commit 49e55bb, are in
-doc/crossings.md.
+In that run a 320-cycle channel transient took 381 to 456 s (tt 394 to 449 s, slow_cold 411 to 456 s, fast_hot 381 to 418 s) of CPU, over the budget of 4 CPU minutes,
+which is listed as open. The whole CI run took 36 minutes of wall time on 8 cores, against the
+30 minutes that CI aims at, most of it in the channel and agreement benches (three and two
+320-cycle transients a corner). The corner crossings, run once outside CI on the schematic of
+commit 49e55bb, are in doc/crossings.md.
 
 ## int1 layout
 

@@ -71,58 +71,89 @@ rising edge, half a period after the comparator decides. Its ports are:
 
 ## Performance
 
-Every figure below comes from the CI run of `make test` on a clean clone of commit fb146af on
-2026-12-25 (the run of e7663e4 gave the same figures). In that run int1 (ddcc_int1 with R1, R2
-and C1) was simulated from its extracted layout and every other block from its schematic, with
-the leaf cells netlisted from xschem with estimated wire loads. The noise figure is a .noise
-estimate on the same netlists. No figure comes from the model yet. Each row gives the worst
-value over the corners of its run, with its corner, against the specification's limit (or the
-project's own limit where marked).
+Every figure below comes from the CI run of `make test` on a clean clone of commit e10fbbe on
+2026-12-25. In that run int1 (ddcc_int1 with R1, R2 and C1) was simulated from its extracted
+layout and every other block from its schematic, with the leaf cells netlisted from xschem with
+estimated wire loads. The noise figure is a .noise estimate on the same netlists, since ngspice has
+no periodic noise analysis and its devices are silent in a transient. The SNDR comes from the
+real-number model, whose parameters the same run took at each corner from block benches on the
+same netlists, with noise shaped from that corner's .noise spectrum. Each row gives the worst value
+over the corners of its run, with its corner, against the specification's limit (or the project's
+own limit where marked).
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -0.91 to +0.81 mV | tt | schematic, int1 extracted | met |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 66 dB (stretch 75) | 106.8 dB | tt | schematic, int1 extracted | met, stretch met |
-| int1 DC gain | ≥ 40 dB | 60.05 dB | fast_hot | schematic, int1 extracted | met |
-| int2 DC gain | ≥ 40 dB | 62.4 dB | fast_hot | schematic, int1 extracted | met |
-| int1 pole over unity-gain frequency | ≤ 0.01 | 0.00099 | fast_hot | schematic, int1 extracted | met |
-| int2 pole over unity-gain frequency | ≤ 0.01 | 0.00075 | fast_hot | schematic, int1 extracted | met |
-| input noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | .noise, schematic, int1 extracted | met |
-| supply current at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | schematic, int1 extracted | met |
-| transfer error of the bitstream mean | ≤ 0.06 | 0.0152 | tt | schematic, int1 extracted | met |
-| smaller rise of the mean (monotonic) | ≥ 0.0066 | 0.58 | tt | schematic, int1 extracted | met |
-| X tracking error (no clip) | ≤ 50 mV | 40.2 mV | fast_hot | schematic, int1 extracted | met |
-| amplifier step settling (Y1 loop stable) | ≤ 1 % | 0.60 % | fast_hot | schematic, int1 extracted | met |
-| start-up after the supply ramp | ≤ 50 us | 5.64 us | tt | schematic, int1 extracted | met |
-| DAC edge error, second difference (project) | within ±8 uV | -32.6 uV | slow_cold | schematic, int1 extracted | missed, pending |
-| recovery from a rail (project) | ≤ 50 us | 18.2 us | slow_cold | schematic, int1 extracted | met |
+| offset, mean ± 3 sigma of 30 samples | ±4.5 mV | -0.81 to +0.72 mV | tt | schematic, int1 extracted, DC | met |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 66 dB (stretch 75) | 105.6 dB | tt | schematic, int1 extracted, AC | met, stretch met |
+| int1 DC gain | ≥ 40 dB | 60.05 dB | fast_hot | schematic, int1 extracted, AC | met |
+| int2 DC gain | ≥ 40 dB | 62.4 dB | fast_hot | schematic, int1 extracted, AC | met |
+| int1 pole over unity-gain frequency | ≤ 0.01 | 0.00099 | fast_hot | schematic, int1 extracted, AC | met |
+| int2 pole over unity-gain frequency | ≤ 0.01 | 0.00075 | fast_hot | schematic, int1 extracted, AC | met |
+| input noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | .noise estimate, schematic, int1 extracted | met |
+| SNDR, 200 Hz at 12.5 mV, OSR 256 | ≥ 68 dB (stretch 72) | 69.97 dB (71.01 at slow_cold) | fast_hot | model | met, stretch missed |
+| supply current at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | schematic, int1 extracted, transient | met |
+| transfer error of the bitstream mean | ≤ 0.06 | 0.0152 | tt | schematic, int1 extracted, transient | met |
+| smaller rise of the mean (monotonic) | ≥ 0.0066 | 0.573 | slow_cold | schematic, int1 extracted, transient | met |
+| X tracking error (no clip) | ≤ 50 mV | 40.0 mV | fast_hot | schematic, int1 extracted, transient | met |
+| model against transistors at ±20 mV | ≤ 0.02 | 0.0067 | slow_cold, fast_hot | model against schematic, int1 extracted | met |
+| amplifier step settling (Y1 loop stable) | ≤ 1 % | 0.60 % | fast_hot | schematic, int1 extracted, transient | met |
+| start-up after the supply ramp | ≤ 50 us | 5.64 us | tt | schematic, int1 extracted, transient | met |
+| decimator against the Python reference | no mismatch in ≥ 64 words | 0 in 88 words | | RTL in Icarus | met |
+| decimator outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
+| decimator route violations | 0 | 0 | | stock OpenROAD flow | met |
+| decimator setup and hold slack, 5 % derate | ≥ 0 ns | 454.16 and 0.287 ns (slow), 456.54 and 0.121 ns (fast) | | stock OpenROAD flow | met |
+| DAC edge error, second difference (project) | within ±8 uV | 5.83 uV | fast_hot | schematic, int1 extracted, transient | met |
+| recovery from a rail (project) | ≤ 50 us | 18.2 us | slow_cold | schematic, int1 extracted, transient | met |
 | int1 DC gain of the drawn cell alone | ≥ 40 dB | 60.05 dB | fast_hot | extracted layout | met |
-| SNDR, 200 Hz at 12.5 mV, OSR 256 | ≥ 68 dB (stretch 72) | not yet measured | | model | pending |
-| model against transistors | within 0.02 | not yet measured | | model | pending |
-| decimator against the Python reference | no mismatch | not yet measured | | RTL | pending |
-| decimator flow | no violation, no negative slack | not yet measured | | OpenROAD | pending |
 
-At tt the 300-cycle bitstream means are -0.5800, +0.0067 and +0.5867 at -20, 0 and +20 mV,
-against -0.5714, 0 and +0.5714 for a full scale of 35 mV. With 2.24 uV of noise in the band, the
-12.5 mV tone (8.84 mV rms) can reach at most 71.9 dB before quantisation and distortion. The DAC
-edge row is missed because int1's rise-to-fall residue changes with VA (see the design notes on
-ddcc_int1). In the same run int1's layout passed LVS and the kit's DRC deck except MIM.gR, the
-kit's recommended MIM area for a whole chip, which int1's C1 alone exceeds.
+At tt the transistor channel's 300-cycle bitstream means are -0.5800, 0.0000 and +0.5867 at -20, 0 and +20 mV,
+against -0.5714, 0 and +0.5714 for a full scale of 35 mV. The model run without noise gives
+73.00 dB at slow_cold and 73.87 dB at fast_hot, so noise takes 2 to 4 dB and the stretch row is
+missed. With the nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB
+(`make model` at commit f1394ed, whose model and driver are unchanged since). DOUT settles 487.22 ns before DCLK rises and holds 487.49 ns after it (channel
+bench, tt).
+
+In the same run int1's layout passed LVS and the kit's DRC deck except MIM.gR, the kit's
+recommended MIM area for a whole chip, which int1's C1 alone exceeds. That rule stays open, and so
+does the CPU time of a 320-cycle channel transient (381 to 456 s (tt 394 to 449 s, slow_cold 411 to 456 s, fast_hot 381 to 418 s) against 4 minutes); both are in
+signoff/pending with their reasons.
 
 ## Curves
 
-![Channel at tt, +20 mV](plots/channel_tt_p20.png)
+![Model output spectra](plots/spectrum.png)
 
-The channel at tt with +20 mV at the bridge (CI run of fb146af, schematic with int1 extracted).
+The bitstream spectra of the model at slow_cold and fast_hot for the 12.5 mV, 200 Hz tone, 204,800
+cycles with a 4-term Blackman-Harris window (CI run of e10fbbe). The band edge is at 2 kHz.
+
+![Transfer](plots/transfer.png)
+
+The model's bitstream mean over 4032 cycles against the bridge input, with each corner's
+parameters, and the transistor channel's 300-cycle means at -20, 0 and +20 mV at the three
+corners (same run). The lower panel is the error against v/35 mV.
+
+![Noise density](plots/noise_density.png)
+
+Input-referred noise density of the amplifier and int1 at the bridge, from the .noise runs that
+the model's noise is shaped from (same run).
 
 ![Start-up at tt](plots/startup_tt.png)
 
 The supply ramp at tt (same run). The integrators are held at VCM until the hold lets go, and VA
 shows the kick of each DAC edge through int1's input pair.
 
+![Recovery at tt](plots/recovery_tt.png)
+
+Recovery at tt from int1's Z at its upper rail, 0 mV at the bridge (same run). The hold re-arms,
+releases both integrators at VCM, and the loop converts again.
+
+![Channel at tt, +20 mV](plots/channel_tt_p20.png)
+
+The channel at tt with +20 mV at the bridge (same run).
+
 ![int1 layout](plots/int1_layout.png)
 
-int1 as drawn by layout/int1.tcl at commit fb146af, 741 by 1149 um.
+int1 as drawn by layout/int1.tcl at commit fb146af, 741 by 1149 um (the drawing has not changed
+since).
 
 ## Changes from the published circuit
 
@@ -198,7 +229,9 @@ bypassed mirror. Its class AB branches idle at 4 IB.
 
 A PMOS-input StrongARM evaluates while clkb is low and resets through the long MRST devices.
 Inverters that switch high turn its outputs into setb and resetb for the NAND latch, whose q and
-qb drive the DAC gates through hv inverters and DOUT through an hv inverter on DVDD.
+qb drive the DAC gates through hv inverters and DOUT through an hv inverter on DVDD. DB's driver
+has a long, narrow PMOS, so a falling Y2 edge comes about 1.2 ns after a rising one would, which
+evens out int1's edge charge between the two directions.
 
 ### dac
 
@@ -207,6 +240,13 @@ qb drive the DAC gates through hv inverters and DOUT through an hv inverter on D
 Transmission gates put REFP or REFN on int1's Y2 (Y2A) and the 5/8 or 3/8 tap of an 8 x 25 kOhm
 ladder on int2's Y2 (Y2B). The NMOS of each gate carries REFN alone, so it is sized for equal
 settling both ways.
+
+### clock_shifter
+
+![clock_shifter](schematics/clock_shifter.png)
+
+One hv inverter on DVDD, the same stage as DOUT's, turns the filtered CLK into DCLK for the
+decimator. Its schematic is drawn by hand.
 
 ### bias
 

@@ -125,3 +125,16 @@ wiring capacitance. These runs were made outside CI with two or three runs on th
 
 The joined netlist still costs 15 to 20 % over the schematic, from the wiring capacitance and the
 resistor bodies that the extraction adds as nodes of their own.
+
+## Decimator clock
+DCLK comes from the clock_shifter cell, one hv inverter on DVDD fed by the filtered CLK, the same
+stage that gives DOUT. It rises when CLK falls, so the decimator takes DOUT about 480 ns after the
+comparator has decided. The channel bench prints DOUT's least setup and hold around DCLK's rising
+edge over the averaged cycles, 487.22 and 487.49 ns at tt in the CI run of commit e10fbbe.
+
+With DOUT and DCLK unloaded, the startup bench at tt stopped at 53.7 us with 'timestep too small'
+at AVDD in the CI run of commit fccf8b9, while slow_cold and fast_hot passed. Either the clock
+shifter alone or the comparator's slower DB driver alone ran through. The benches now load DOUT and
+DCLK with 10 fF each for the decimator's inputs and their wiring, as every block's next stage must
+be there, and the run completes (5.64 us at tt). A 10 ns step limit in that bench also ran through
+and was not kept.

@@ -59,7 +59,7 @@ bench now reads 2.24 uV at tt against 2.5 uV (schematic). See the notes on noise
 the split.
 
 ## Rise-to-fall residue of the DAC edge
-The dac_edge row stays missed. Its residue moves with VA by about 1.8 ns between -20 and 0 mV in
+The dac_edge row stayed missed through every variant of the cell itself. Its residue moves with VA by about 1.8 ns between -20 and 0 mV in
 every variant tried, and the second difference weighs that by the loop's transition density.
 
 | variant | r at -20, 0, +20 mV (ns), tt | curvature_uv tt, slow_cold, fast_hot | startup |
@@ -120,7 +120,7 @@ each port's lane at its net took the residue to 5.43, 3.13 and 3.78 ns and the c
 -23.2 uV at tt. Taking out the capacitance between each pair's gates and its tail on top of that
 left -25.6 uV, so the gate-to-well term that Magic's IHP extraction adds for every FET (its poly
 area and edge over the well at the field rate, 87 aF/um2 and 45 aF/um, beside the model's own)
-is not what moves the residue. The row stays open.
+is not what moves the residue. The row stayed open until the skewed DAC drive below.
 
 ## Skewed DAC drive
 The model shows what the residue costs. With the comparator as it was, the model_sndr bench read

@@ -126,7 +126,8 @@ extracted parasitics and one corner's Liberty loaded at a time, slow and then fa
 
 These come from `make flow` in a clean clone of commit a4e5dac with an empty HOME, which took
 2 min 16 s of wall time and 3 min 36 s of CPU on two cores. `signoff sim signoff/kitad.toml flow
---corner tt` on the same tree gave the same figures. The worst setup path is din, which has half a
+--corner tt` on the same tree gave the same figures. The CI run of commit e10fbbe, where signoff runs the same script as the
+flow bench, gave them again. The worst setup path is din, which has half a
 period. Register-to-register paths take under 8 ns at the slow corner and outputs under 1 ns.
 The worst hold paths are the reset synchroniser's second stage and the internal reset's removal.
 

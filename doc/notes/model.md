@@ -136,6 +136,18 @@ Python (as in the tests, not kept) gives 95.97 dB at phase 0 and 96.05, 97.10, 9
 the tone started 0.5, 1, 2 and 3 rad later. Scaling both taus by 0.8 and 1.2 gives 98.17 and 94.51 dB
 at phase 0, because the loop filter's zero at 1/(b2 tau1) moves with tau1.
 
+### At the corners
+
+The model_sndr bench characterises the blocks at its corner and runs the tone twice, with the
+corner's noise (seed 20261225) and without. The agreement bench runs the transistor channel and
+the model from the same start. CI run of commit e10fbbe, int1 extracted:
+
+| corner | amplifier gain | tau1, tau2 (periods) | sndr_db | without noise | agreement mean_diff |
+|---|---|---|---|---|---|
+| tt | 10.2217 | 8.02, 3.99 | not run (no row) | not run | 0 |
+| slow_cold | 10.2036 | 9.60, 4.77 | 71.01 | 73.00 | 0.0067 |
+| fast_hot | 10.2387 | 6.61, 3.29 | 69.97 | 73.87 | 0.0067 |
+
 ### Sub-step check
 
 Halving the sub-steps changes nothing in the 300-cycle means: at ±20 mV with ideal.json and with
