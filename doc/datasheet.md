@@ -167,7 +167,7 @@ sg13_hv MOS. The bridge common mode sits at AVDD/2 and the integrators work arou
 so both pairs are PMOS, each in its own N-well tied to its tail, which keeps the bulk on the
 common source as in the paper. We put both bridge inputs on one pair (Y3 and Y2) and Y1 with X on
 the other, so CMRR rests on one tail's impedance instead of the match of two pairs, which is the
-published circuit's limit (section 2, eq. 6). The worst of 30 mismatch samples gives 106.8 dB.
+published circuit's limit (section 2, eq. 6). The worst of 30 mismatch samples gives 105.6 dB (CI run of e10fbbe, schematic with int1 extracted).
 Every well that moves with a signal carries its junction capacitance in the schematic.
 
 **Higher Z-terminal resistance.** The integrator is lossless when R2 || Rz = R1 + Rx (section 3,
@@ -178,15 +178,15 @@ and by the clock), and nothing is trimmed, so R2/Rz and Rx/R1 must both stay a s
 a percent at every corner. We cascode the X and Z branches alike (MPC and MNC in each), so Z has a
 high output resistance, the X branch's own conductance is repeated in Z and cancels, and
 alpha = Iz/Ix stays at 1. Rx is set by the X loop's gain, so in int1 the mirror is cascoded on
-both sides to keep that gain with R1 at 25 kOhm. The integrators bench of the CI run of fb146af
+both sides to keep that gain with R1 at 25 kOhm. The integrators bench of the CI run of e10fbbe
 reads Rx/R1 of 0.062, 0.050 and 0.098 % at tt, slow_cold and fast_hot (int1 extracted), and the
 net loss leaves int1 at 60.05 dB and int2 at 62.4 dB at their worst corner.
 
 **Input-pair area for offset and noise.** The published pair devices are 39/1.04 um (Table 1).
 The amplifier's pairs are 4000/10 um (40,000 um2 a device) on 25 uA tails, int1's are 400/1 um
 (400 um2) on 25 uA tails with 25 kOhm of degeneration a side, and int2's are 20/2 um with six
-50 kOhm units a side, because int2's errors are divided by int1's gain. In the CI run of fb146af
-the offset reads -0.91 to +0.81 mV (mean ± 3 sigma of 30 samples, tt) and the input noise 2.24 uV
+50 kOhm units a side, because int2's errors are divided by int1's gain. In the CI run of e10fbbe
+the offset reads -0.81 to +0.72 mV (mean ± 3 sigma of 30 samples, tt) and the input noise 2.24 uV
 rms, of which the amplifier pairs give 0.79 uV and int1's pairs 0.48 uV (.noise, int1
 extracted). The largest share, 1.49 uV, comes from int1's output devices, whose noise reaches the
 input through R1.
