@@ -106,7 +106,7 @@ row and the main curves.
 At tt the 300-cycle bitstream means of the transistor channel are -0.5800, 0.0000 and +0.5867 at -20, 0 and
 +20 mV, against -0.5714, 0 and +0.5714 for a full scale of 35 mV, and the model's are -0.5800 and +0.5867
 at ±20 mV. The model's SNDR is 71.01 dB at slow_cold and 69.97 dB at fast_hot (73.00 and 73.87 dB
-without noise), so the stretch row of 72 dB is missed by noise at both corners. With the
+without noise), and 70.73 dB at tt, which no row asks for (`signoff sim` at commit 7077cfa), so the stretch row of 72 dB is missed by noise at both corners. With the
 nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB (`make model` at commit f1394ed, whose model and driver are unchanged since).
 
 The noise bench prints the split of the 2.24 uV by the groups of the noise budget:

@@ -106,7 +106,8 @@ own limit where marked).
 | recovery from a rail (project) | ≤ 50 us | 18.2 us | slow_cold | schematic, int1 extracted, transient | met |
 | int1 DC gain of the drawn cell alone | ≥ 40 dB | 60.05 dB | fast_hot | extracted layout | met |
 
-At tt the transistor channel's 300-cycle bitstream means are -0.5800, 0.0000 and +0.5867 at -20, 0 and +20 mV,
+The model gives 70.73 dB at tt, which no row asks for (`signoff sim` of the model_sndr bench at
+commit 7077cfa, the same netlists). At tt the transistor channel's 300-cycle bitstream means are -0.5800, 0.0000 and +0.5867 at -20, 0 and +20 mV,
 against -0.5714, 0 and +0.5714 for a full scale of 35 mV. The model run without noise gives
 73.00 dB at slow_cold and 73.87 dB at fast_hot, so noise takes 2 to 4 dB and the stretch row is
 missed. With the nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB

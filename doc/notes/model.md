@@ -140,11 +140,13 @@ at phase 0, because the loop filter's zero at 1/(b2 tau1) moves with tau1.
 
 The model_sndr bench characterises the blocks at its corner and runs the tone twice, with the
 corner's noise (seed 20261225) and without. The agreement bench runs the transistor channel and
-the model from the same start. CI run of commit e10fbbe, int1 extracted:
+the model from the same start. The figures are from the CI run of commit e10fbbe, int1 extracted,
+except the SNDR at tt, which no row asks for and which `signoff sim signoff/kitad.toml model_sndr
+--corner tt` gave at commit 7077cfa for the record:
 
 | corner | amplifier gain | tau1, tau2 (periods) | sndr_db | without noise | agreement mean_diff |
 |---|---|---|---|---|---|
-| tt | 10.2217 | 8.02, 3.99 | not run (no row) | not run | 0 |
+| tt | 10.2217 | 8.02, 3.99 | 70.73 (outside CI) | 73.09 (outside CI) | 0 |
 | slow_cold | 10.2036 | 9.60, 4.77 | 71.01 | 73.00 | 0.0067 |
 | fast_hot | 10.2387 | 6.61, 3.29 | 69.97 | 73.87 | 0.0067 |
 
