@@ -103,11 +103,13 @@ row and the main curves.
 | recovery (project row) | ≤ 50 us | 18.2 us | slow_cold | schematic, int1 extracted | met |
 | int1_gain of the drawn cell alone (int1 configuration) | ≥ 40 dB | 60.05 dB | fast_hot | extracted layout | met |
 
-At tt the 300-cycle bitstream means of the transistor channel are -0.5800, 0.0000 and +0.5867 at -20, 0 and
-+20 mV, against -0.5714, 0 and +0.5714 for a full scale of 35 mV, and the model's are -0.5800 and +0.5867
-at ±20 mV. The model's SNDR is 71.01 dB at slow_cold and 69.97 dB at fast_hot (73.00 and 73.87 dB
-without noise), and 70.73 dB at tt, which no row asks for (`signoff sim` at commit 7077cfa), so the stretch row of 72 dB is missed by noise at both corners. With the
-nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB (`make model` at commit f1394ed, whose model and driver are unchanged since).
+At tt the 300-cycle bitstream means of the transistor channel are -0.5800, 0.0000 and +0.5867 at
+-20, 0 and +20 mV, against -0.5714, 0 and +0.5714 for a full scale of 35 mV, and the model's are
+-0.5800 and +0.5867 at ±20 mV. The model's SNDR is 71.01 dB at slow_cold and 69.97 dB at fast_hot (73.00 and 73.87 dB
+without noise), so the stretch row of 72 dB is missed by noise at both corners. At tt, which no
+row asks for, `signoff sim` of the model_sndr bench at commit 7077cfa gave 70.73 dB. With the
+nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB (`make model` at commit
+f1394ed, whose model and driver are unchanged since).
 
 The noise bench prints the split of the 2.24 uV by the groups of the noise budget:
 
