@@ -72,7 +72,11 @@ def model_sndr():
 
     bits = model.run(parameters, SNDR_CYCLES, tone=TONE, noise_seed=NOISE_SEED, folder=folder / "model")
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
-    lines.append(f"sndr_db = {sndr.sndr(bits).sndr_db:.2f}")
+    result = sndr.sndr(bits)
+    lines.append(f"sndr_db = {result.sndr_db:.2f}")
+    # signed tone at the output against 12.5 mV over the 35 mV full scale (0.357), so that a lost
+    # or inverted signal shows beside the SNDR
+    lines.append(f"tone_amplitude = {result.amplitude:.4f}")
 
     # the same run without noise: quantisation and distortion alone
     quiet = dict(parameters)
