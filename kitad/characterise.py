@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edge
+from . import edge, tone
 from .bitstream import FIRST_EDGE, PERIOD, decisions
 from .waveforms import MeasurementError, read_table
 
@@ -152,6 +152,17 @@ def comparator_offset(folder):
     return float(np.mean(np.interp(instants, table["time"], table["input"])))
 
 
+def tone_response(folder):
+    """The amplifier's VA against VCM's source for the specification's tone, as Fourier terms."""
+    table = read_table(folder / "amp_tone.txt", ["time", "out", "input"])
+    applied = tone.response(table["time"], table["input"])
+    if abs(tone.magnitudes(applied)[1] - tone.AMPLITUDE) > 0.01 * tone.AMPLITUDE:
+        raise MeasurementError("the amplifier's tone bench did not apply the specification's tone")
+    output = tone.response(table["time"], table["out"])
+    return {"amplitude": tone.AMPLITUDE, "frequency": tone.FREQUENCY,
+            "cosine": [float(c) for c in output.cosine], "sine": [float(s) for s in output.sine]}
+
+
 def noise(folder):
     """Input-referred density at the bridge from the noise bench's spectrum."""
     table = read_table(folder / "noise_spectrum.txt", ["frequency", "density"])
@@ -159,11 +170,15 @@ def noise(folder):
             "density": [float(d) for d in table["density"]]}
 
 
-def characterise(folder, header, netlist, extracted, with_noise=True):
+def characterise(folder, header, netlist, extracted, with_noise=True, with_tone=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     simulate(folder, "model_blocks", deck_text("model_blocks.sp", header, netlist))
     parameters = blocks(folder)
+
+    if with_tone:
+        simulate(folder, "amp_tone", deck_text("amp_tone.sp", header, netlist))
+        parameters["tone"] = tone_response(folder)
 
     if with_noise:
         simulate(folder, "model_noise", deck_text("noise.sp", header, netlist, [

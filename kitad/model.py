@@ -28,7 +28,11 @@ BLOCKS = {
     "comparator": {"offset": None},
     "dac": {"int1": (2,), "int2": (2,)},
 }
-TOP = {"corner", "source", "period", "vcm", "noise"} | set(BLOCKS)
+# the amplifier's response to the tone: amplitude and frequency of the input, and the cosine and
+# sine terms of VA from DC to the 10th harmonic
+TONE = {"amplitude": None, "frequency": None, "cosine": (11,), "sine": (11,)}
+OPTIONAL = {"noise", "tone"}
+TOP = {"corner", "source", "period", "vcm"} | OPTIONAL | set(BLOCKS)
 
 
 class ModelError(MeasurementError):
@@ -53,7 +57,7 @@ def check(params):
     """The parameter dictionary with every value checked, or ModelError."""
     if not isinstance(params, dict):
         raise ModelError("parameters must be a JSON object")
-    missing = TOP - {"noise"} - set(params)
+    missing = TOP - OPTIONAL - set(params)
     unknown = set(params) - TOP
     if missing or unknown:
         raise ModelError(f"parameters: missing {sorted(missing)}, unknown {sorted(unknown)}")
@@ -87,6 +91,14 @@ def check(params):
         except MeasurementError as error:
             raise ModelError(f"noise: {error}") from None
         checked["noise"] = {"frequency": frequency.tolist(), "density": density.tolist()}
+
+    if "tone" in params:
+        values = params["tone"]
+        if not isinstance(values, dict) or set(values) != set(TONE):
+            raise ModelError(f"tone: expected {sorted(TONE)}")
+        checked["tone"] = {key: _shaped(values[key], shape, f"tone.{key}") for key, shape in TONE.items()}
+        if not (checked["tone"]["amplitude"] > 0 and checked["tone"]["frequency"] > 0):
+            raise ModelError("tone: amplitude and frequency must be positive")
     return checked
 
 
@@ -103,11 +115,19 @@ def load(path):
 
 
 def setup_lines(params, cycles, substeps, dc, amplitude, frequency, noise):
-    """Lines of model.txt, in the order that the model reads them."""
+    """Lines of model.txt, in the order that the model reads them.
+
+    A tone run takes the amplifier's tone response, a DC run its DC transfer.
+    """
+    with_tone = amplitude != 0
     values = [("run.cycles", cycles), ("run.substeps", substeps), ("run.period", params["period"]),
               ("run.first_edge", FIRST_EDGE), ("run.dc", dc), ("run.amplitude", amplitude),
-              ("run.frequency", frequency), ("run.noise", int(noise))]
+              ("run.frequency", frequency), ("run.noise", int(noise)), ("run.tone_response", int(with_tone))]
     values += [(f"amplifier.{key}", params["amplifier"][key]) for key in ("a0", "a1", "a2", "a3")]
+    if with_tone:
+        tone = params["tone"]
+        values += [("amplifier.tone.amplitude", tone["amplitude"]), ("amplifier.tone.frequency", tone["frequency"])]
+        values += [(f"amplifier.tone.{key}.{k}", tone[key][k]) for key in ("cosine", "sine") for k in range(11)]
     for stage in ("int1", "int2"):
         block = params[stage]
         values += [(f"{stage}.{key}", block[key]) for key in ("cap", "loss", "low", "high")]
@@ -155,7 +175,8 @@ def run(params, cycles, vin=None, tone=None, noise_seed=None, folder=None, subst
     """Bitstream of the model as an array of 0 and 1, one decision per cycle.
 
     params is a checked dictionary or a path to a parameter file. The input is either vin, a DC
-    level in volts at the bridge, or tone, (amplitude, frequency). Noise is added only when
+    level in volts at the bridge, or tone, (amplitude, frequency), which must be the tone of the
+    amplifier's tone response in the parameters. Noise is added only when
     noise_seed is given, from the file's spectrum. If summary is a dictionary, it receives the
     integrators' extremes that the model prints.
     """
@@ -169,6 +190,13 @@ def run(params, cycles, vin=None, tone=None, noise_seed=None, folder=None, subst
         _number(value, "input")
     if noise_seed is not None and "noise" not in params:
         raise ModelError("a noise seed was given but the parameters hold no noise spectrum")
+    if tone is not None:
+        if "tone" not in params:
+            raise ModelError("a tone run needs the amplifier's tone response in the parameters")
+        held = (params["tone"]["amplitude"], params["tone"]["frequency"])
+        if amplitude != held[0] or frequency != held[1]:
+            raise ModelError(f"the amplifier's tone response is for {held[0]} V at {held[1]} Hz, "
+                             f"not {amplitude} V at {frequency} Hz")
 
     with tempfile.TemporaryDirectory(prefix="kitad_model_") as scratch:
         folder = Path(folder).resolve() if folder is not None else Path(scratch)

@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, characterise, model, sndr
+from . import bitstream, characterise, model, sndr, tone
 from .waveforms import MeasurementError, read_table
 
 # 40 coherent periods of a 200 Hz tone of 12.5 mV peak
-TONE = (0.0125, 200.0)
+TONE = (tone.AMPLITUDE, tone.FREQUENCY)
 SNDR_CYCLES = 204_800
 NOISE_SEED = 20261225
 
@@ -56,19 +56,21 @@ def environment():
         raise MeasurementError(f"no {missing} in the environment: run through signoff") from None
 
 
-def corner_parameters(folder, header, netlist, with_noise):
+def corner_parameters(folder, header, netlist, with_noise, with_tone):
     extracted = "int1, extracted" in Path(netlist).read_text()
-    parameters = characterise.characterise(folder / "blocks", header, netlist, extracted, with_noise)
+    parameters = characterise.characterise(folder / "blocks", header, netlist, extracted, with_noise, with_tone)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
     return parameters
 
 
 def model_sndr():
     folder, header, netlist = environment()
-    parameters = corner_parameters(folder, header, netlist, with_noise=True)
+    parameters = corner_parameters(folder, header, netlist, with_noise=True, with_tone=True)
     lines = [f"amplifier_gain = {parameters['amplifier']['a1']:.4f}",
              f"int1_tau_periods = {parameters['int1']['cap'] / parameters['int1']['current'][0][1] / parameters['period']:.4f}",
              f"int2_tau_periods = {parameters['int2']['cap'] / parameters['int2']['current'][0][1] / parameters['period']:.4f}"]
+    # the amplifier's harmonics 2 to 10 as the model takes them from its tone bench
+    lines.append(f"amplifier_harmonics_db = {tone.distortion_db(tone.Response(parameters['tone']['cosine'], parameters['tone']['sine'])):.2f}")
 
     bits = model.run(parameters, SNDR_CYCLES, tone=TONE, noise_seed=NOISE_SEED, folder=folder / "model")
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
@@ -88,7 +90,8 @@ def model_sndr():
 
 def agreement():
     folder, header, netlist = environment()
-    parameters = corner_parameters(folder, header, netlist, with_noise=False)
+    # the agreement is taken at DC, where the amplifier's DC transfer applies
+    parameters = corner_parameters(folder, header, netlist, with_noise=False, with_tone=False)
     transistors = transistor_means(folder, header, netlist)
     modelled = {millivolts: model_mean(parameters, millivolts * 1e-3, folder / f"model_{millivolts}")
                 for millivolts in AGREEMENT_MV}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, edge, noise, recovery, tracking, transfer
+from . import bitstream, edge, noise, recovery, tone, tracking, transfer
 from .waveforms import MeasurementError, read_table
 
 # bridge inputs in mV and the tags of their printed figures
@@ -112,7 +112,21 @@ def noise_summary(folder):
     return lines
 
 
-BENCHES = {"channel": channel, "startup": startup, "noise": noise_summary, "dac_edge": edge.dac_edge,
+def amp_tone(folder):
+    table = read_table(Path(folder) / "amp_tone.txt", ["time", "out", "input"])
+    applied = tone.response(table["time"], table["input"])
+    size = tone.magnitudes(applied)
+    if abs(size[1] - tone.AMPLITUDE) > 0.01 * tone.AMPLITUDE or applied.sine[1] <= 0:
+        raise MeasurementError(f"the bridge tone reads {size[1] * 1e3:.4f} mV, not {tone.AMPLITUDE * 1e3} mV in phase")
+    output = tone.response(table["time"], table["out"])
+    lines = [f"gain = {tone.magnitudes(output)[1] / size[1]:.5f}",
+             f"harmonics_db = {tone.distortion_db(output):.2f}"]
+    for k in range(2, tone.HARMONICS + 1):
+        lines.append(f"h{k}_db = {tone.distortion_db(output, k, k):.2f}")
+    return lines
+
+
+BENCHES = {"channel": channel, "amp_tone": amp_tone, "startup": startup, "noise": noise_summary, "dac_edge": edge.dac_edge,
            "recovery": recovery.bench}
 
 

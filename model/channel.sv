@@ -10,7 +10,7 @@ module channel;
   comparator comp ();
   dac fb ();
 
-  integer cycles, substeps, with_noise;
+  integer cycles, substeps, with_noise, with_tone;
   real period, first_edge, dc, amplitude, frequency;
   real noise;
   bit d;
@@ -21,6 +21,8 @@ module channel;
   endfunction
 
   function real va(input real t);
+    if (with_tone)
+      return amp.tone_out(t, noise);
     return amp.out(vin(t) + noise);
   endfunction
 
@@ -75,13 +77,16 @@ module channel;
     amplitude = setup::read_value(setup_file, "run.amplitude");
     frequency = setup::read_value(setup_file, "run.frequency");
     with_noise = $rtoi(setup::read_value(setup_file, "run.noise"));
-    amp.load(setup_file);
+    with_tone = $rtoi(setup::read_value(setup_file, "run.tone_response"));
+    amp.load(setup_file, with_tone);
     int1.load(setup_file);
     int2.load(setup_file);
     comp.load(setup_file);
     fb.load(setup_file);
     $fclose(setup_file);
     if (cycles < 1 || substeps < 1) $fatal(1, "run of %0d cycles in %0d sub-steps", cycles, substeps);
+    if (with_tone && (dc != 0.0 || amplitude != amp.tone_amplitude || frequency != amp.tone_frequency))
+      $fatal(1, "the amplifier's response is for %g V at %g Hz, not this input", amp.tone_amplitude, amp.tone_frequency);
 
     noise_file = 0;
     if (with_noise) begin

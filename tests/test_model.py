@@ -182,6 +182,54 @@ def test_integrator_clips():
     assert summary["int1_max"] > 0.1
 
 
+# the amplifier's tone response
+
+def projection(bits, harmonic, periods):
+    """Cosine and sine amplitude of the bitstream at a harmonic of the 200 Hz tone, as +-1."""
+    n = np.arange(bits.size)
+    phase = 2 * np.pi * harmonic * periods * n / bits.size + 2 * np.pi * harmonic * 200.0 * model.FIRST_EDGE
+    signal = 2.0 * bits - 1
+    return 2 * np.mean(signal * np.cos(phase)), 2 * np.mean(signal * np.sin(phase))
+
+
+@pytest.mark.parametrize("term, index", [("cosine", 0), ("sine", 1)])
+def test_tone_harmonic_reaches_the_bitstream(term, index):
+    # a third harmonic of 1.25 mV at VA is 0.125 mV at the bridge, 0.00357 of full scale
+    params = ideal()
+    params["tone"][term][3] = 1.25e-3
+    periods = 8
+    cycles = int(periods / 200.0 / PERIOD)
+    bits = model.run(params, cycles, tone=(0.0125, 200.0))
+    plain = model.run(IDEAL, cycles, tone=(0.0125, 200.0))
+    found = np.array(projection(bits, 3, periods)) - np.array(projection(plain, 3, periods))
+    assert found[index] == pytest.approx(1.25e-3 / 10 / FULL_SCALE, rel=0.1)
+    assert abs(found[1 - index]) < 0.1 * 1.25e-3 / 10 / FULL_SCALE
+    fundamental = projection(plain, 1, periods)
+    assert fundamental[1] == pytest.approx(0.0125 / FULL_SCALE, rel=0.02)
+
+
+def test_tone_offset_moves_the_mean():
+    params = ideal()
+    params["tone"]["cosine"][0] = 0.05
+    cycles = int(4 / 200.0 / PERIOD)
+    bits = model.run(params, cycles, tone=(0.0125, 200.0))
+    assert mean(bits) - mean(model.run(IDEAL, cycles, tone=(0.0125, 200.0))) == pytest.approx(0.005 / FULL_SCALE, abs=0.002)
+
+
+@pytest.mark.parametrize("tone", [(0.01, 200.0), (0.0125, 100.0)])
+def test_tone_other_than_the_response_fails(tone):
+    with pytest.raises(model.ModelError):
+        model.run(IDEAL, 100, tone=tone)
+
+
+def test_tone_run_needs_a_response():
+    params = ideal()
+    params.pop("tone")
+    with pytest.raises(model.ModelError):
+        model.run(params, 100, tone=(0.0125, 200.0))
+    assert model.run(params, 100, vin=0.01).size == 100
+
+
 # noise
 
 def test_noise_seed():
@@ -226,6 +274,9 @@ GARBLED = {
     "dac swapped": lambda p: p["dac"].update(int1=[0.35, -0.35]),
     "no period": lambda p: p.update(period=0.0),
     "garbled noise": lambda p: p.update(noise={"frequency": [10, 1], "density": [1e-7, 1e-7]}),
+    "short tone": lambda p: p["tone"]["sine"].pop(),
+    "tone without frequency": lambda p: p["tone"].pop("frequency"),
+    "tone of no amplitude": lambda p: p["tone"].update(amplitude=0.0),
 }
 
 
