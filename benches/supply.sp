@@ -12,7 +12,7 @@ kitad supply: current while converting, the worst of -25, 0 and +25 mV
 
 .control
 set num_threads=1
-save i(vavdd) i(vdvdd)
+save i(vavdd) i(vdvdd) i(vvcm)
 let idd_ma = 0
 
 * each input: 20 cycles of settling, then 20 converting cycles
@@ -23,9 +23,11 @@ foreach millivolts -25 0 25
   rusage trantime
   meas tran iavdd avg i(vavdd) from=19.54u to=39.07u
   meas tran idvdd avg i(vdvdd) from=19.54u to=39.07u
+  meas tran ivcm avg i(vvcm) from=19.54u to=39.07u
   let total = -(iavdd + idvdd) * 1e3
   let analog = -iavdd * 1e3
   let digital = -idvdd * 1e3
+  let vcm_sink = ivcm * 1e6
 
   * figure names carry the input as m25, 0 and p25
   let magnitude = abs($millivolts)
@@ -39,6 +41,7 @@ foreach millivolts -25 0 25
   echo "idd_{$tag}_ma = $&total"
   echo "iavdd_{$tag}_ma = $&analog"
   echo "idvdd_{$tag}_ma = $&digital"
+  echo "vcm_sink_{$tag}_ua = $&vcm_sink"
   let const.idd_ma = max(const.idd_ma, total)
 end
 

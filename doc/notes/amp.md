@@ -124,6 +124,70 @@ and 1.75 % for the class A cell. With the resistors' mismatch left out the gain 
 1.03 % sigma (0.28 % for the class A cell). Larger output devices, or more degeneration where
 gate_p has room, would cut it, at the cost of X-loop speed.
 
+## Crossover distortion at the tone
+The amp_tone bench drives the amplifier alone from the bridge's Thevenin equivalent with the 200 Hz
+tone of 12.5 mV peak, loaded by int1 with its Z held, and reads one whole period after 1 ms. At
+the commit that added it, `signoff sim` of that bench gave harmonics 2 to 10 of -61.81, -65.26 and
+-67.65 dB against the fundamental (fast_hot, tt, slow_cold), and model_sndr, which now takes this
+response for the tone, 61.11 and 66.93 dB at fast_hot and slow_cold. The DC transfer swept in
+0.05 mV steps gives only -79 dB for the same tone at fast_hot, and the X tracking error
+(Vx - Vy1 + Vy2 - Vy3) carries the same harmonics as the output, referred to the input. So the
+error is dynamic and sits in the X loop.
+
+At every zero crossing of the output current the class AB stage hands over between MPO and MNO.
+Past the crossover only the active side's gate moves, and at the crossover both move while the
+floating pair passes its current from one device to the other, so gate_p and n carry a hinge with
+a bump on it. The pairs must deliver that charge, and the error is the charging current over the
+pair transconductance. At fast_hot the harmonics of the X error were 2.8 uV with the tone at 50 Hz
+and 10.1 uV at 200 Hz, against 1.3 uV from the DC sweep, so most of it grows with frequency.
+The loop gain at 200 Hz, with the fold's drain taken apart from gate_p, is about 280 at the
+crossover and 1400 at -25 mV (fast_hot), because the output stage's transconductance is lowest
+where both devices idle.
+
+Raising Ru alone does not help once the noise is held. In weak inversion the gate waveform
+depends on the output current over the idle, and holding the output devices' share of the noise
+at R1a = 11 kOhm needs half the idle, which gives back the same waveform. What does help is a
+smaller gate charge per volt, a more linear class AB law, or more loop gain at 200 Hz.
+
+### Attempts at the repair
+Each was a scratch run on a changed copy of the cell, the amp_tone bench in 0.5 or 0.2 us steps
+and the block benches on the same copy, unless it names a sign-off run.
+
+1. Ru = 1 kOhm with the stage as drawn: -65.8 dB at fast_hot (1 us steps), but the noise bench
+   read 2.57 uV at tt, and with the idle halved to keep the noise the figure fell back to -63.4 dB. With the
+   drawn stage the Y1 loop also rang under int1's DAC kicks at slow_cold and -20 mV (VA moved by
+   ±90 mV against ±15 mV at Ru = 0.5 kOhm).
+2. Ru = 1 kOhm with MPO and MNO at 30/10 um, an idle of IB/8 over 20 kOhm of degeneration, and CZ
+   at 11.9 pF so that the 10 mV step no longer overshoots. `signoff run` of the models
+   configuration on that cell gave the supply row 0.292 mA at its worst input (ff, +25 mV), the
+   noise 2.331 uV, ia_step 0.48 % at worst, start-up 7.9 us and the offset -0.84 to +0.73 mV, all
+   met, and harmonics of -68.89, -71.06 and -71.17 dB (fast_hot, tt, slow_cold). But dac_edge read 24.5, 10.3 and -64.2 uV
+   (fast_hot, tt, slow_cold) against ±8 uV, and model_sndr 66.25 and 62.73 dB, because int1's
+   edge charge moved. With CZ at 7.8 pF dac_edge read 32.3 and -10.9 uV at fast_hot and
+   slow_cold.
+3. A second stage in the X loop. The mirror was turned so that p is a high-impedance node, an NMOS
+   transconductor from p into gate_p replaced the fold, and p got 160 kOhm in series with 50 pF of
+   MOS capacitance. The loop gain at 200 Hz rose to 15,000 at the crossover and the harmonics fell
+   to -79.2 dB at fast_hot (0.1 us steps). But ia_step read 4.6 % at fast_hot. The loop's slow
+   pole near its zero is multiplied by 11 by the Y1 loop, as every X-loop error is, and its
+   residue goes as 11 times the zero over the X loop's own unity-gain frequency (about 0.5 MHz).
+   A clean step needs the zero below about a 44th of that, where it no longer helps at 200 Hz.
+4. Output devices in strong inversion (series stacks, 3.75 uA idle at 0.25 V of overdrive), whose
+   push-pull is linear to 4 times the idle when both gates move together. With a fixed voltage
+   source between gate_p and n standing in for a class AB control, only to bound the idea, the
+   harmonics were -77.4 dB at tt and -79.7 dB at slow_cold, but at fast_hot the quiet sources left
+   compliance as both gates swung. With their degeneration cut to a third the figures were -76.7,
+   -72.6 and -81.6 dB (tt, fast_hot, slow_cold), with 2.44 uV of noise and ia_step at 1.10 % at
+   fast_hot. The same devices with the floating pair lengthened to act as that source gave -73.2,
+   -68.9 and -74.5 dB, and ia_step 2.27 % at fast_hot.
+
+None of these holds the sndr row at fast_hot with every other row, so the cell stays as drawn and
+the sndr, amp_harmonics and idd rows stand in signoff/pending. Two couplings decide the next
+step. Ru sets the resistance at VA, 11 R2a because the Y1 loop is regenerative, and int1's input
+pair kicks VA at every DAC edge, so the area of that kick doubles with Ru and dac_edge moves with
+it. And any loop gain that the X loop gains below its unity-gain frequency comes back 11 times
+over as slow settling of the amplifier.
+
 ## Channel transient time
 A channel run of 160 us at tt (+20 mV) took the same number of timepoints and iterations with
 this cell as with the class A cell (27387 and 27372 accepted, 109639 and 110424 iterations),
