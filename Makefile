@@ -81,7 +81,7 @@ crossings: netlists extracted
 	  --samples 0 -j 6 --out build/crossings || status=$$?; \
 	$(PYTHON) crossings/record.py build/crossings doc/crossings.md && exit $$status
 
-# quantisation-only SNDR of the nominal model, 204,800 cycles (about a minute)
+# quantisation-only SNDR of the nominal model, 204,800 cycles (about three minutes)
 model:
 	@mkdir -p build/model
 	$(PYTHON) -m kitad.model --params model/ideal.json --tone 0.0125 200 --cycles 204800 --out build/model/ideal

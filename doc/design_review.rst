@@ -9,7 +9,8 @@ sign-off pending list.
 
 Rows R11 to R21 come from a second review, of the built channel and its first CI run. Their
 figures are from the schematic at the corners named, in the CI run that the README's table quotes
-unless the row names another run.
+unless the row names another run. Rows T1 to T3 come from a later review of the signed
+channel against what its transistors do at the edges of the range and over time.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,21 @@ unless the row names another run.
        gate-to-well capacitance that Magic's IHP extraction adds under every FET was taken out
        in one run and does not move the figure. The skewed DAC drive of R11 then met the row.
      - dac_edge bench; ddcc_int1 notes
+   * - T1
+     - The model used the amplifier's DC transfer. Its class AB hand-over gives -61.8 dB of
+       harmonics at the tone (fast_hot).
+     - blocks SNDR
+     - Model takes the tone response. Open after four attempts (amplifier notes).
+     - amp_tone, model_sndr
+   * - T2
+     - Supply ran at 0 mV only. At +25 mV the class AB sources draw R1a's and R2a's current from
+       AVDD: 0.340 mA.
+     - blocks idd
+     - Worst of -25, 0 and +25 mV. Open, since 1 kOhm units moved dac_edge.
+     - supply bench
+   * - T3
+     - The datasheet left out VCM's sink and source current, the SNDR's nominal-device condition,
+       and what an overload reads.
+     - user misreads
+     - The datasheet and README state all three.
+     - datasheet

@@ -1,12 +1,19 @@
 # kitad
 
 kitad is a bridge-sensor readout channel for IHP SG13G2. It reads a resistive pressure or strain
-bridge of ±25 mV and turns it into a 1.024 MHz bitstream for a sinc3 decimator by 256, giving
-68 dB SNDR in a 2 kHz band. A single differential difference current conveyor (DDCC) forms the
+bridge of ±25 mV and turns it into a 1.024 MHz bitstream for a sinc3 decimator by 256, for a
+2 kHz band. A single differential difference current conveyor (DDCC) forms the
 instrumentation amplifier, with a gain of 10 set by two grounded rppd resistors. Its output feeds a
 second-order continuous-time delta-sigma modulator whose two integrators are single DDCCs as well,
 each made lossless by its own Y1 feedback, with grounded resistors and a grounded cap_cmim
 capacitor. All analog devices are sg13_hv MOS on one 3.0 to 3.6 V supply, over -40 to 105 C.
+
+The specification asks for 68 dB SNDR in that band, and that figure is for nominal devices. The
+channel does not reach it yet. The model, which takes the amplifier's own response to the tone,
+gives 61.1 dB at fast_hot and 66.9 dB at slow_cold, because the amplifier's class AB output stage
+distorts the tone (Results). With the amplifier's mismatch the PMOS and NMOS halves of that stage
+copy the X current with different gain, and in a mismatch run of the amplifier's transfer at
+slow_cold the SNDR fell below 68 dB in most samples.
 
 ```
  VEXC                    REFP, REFN (int1), ladder taps 3/8 and 5/8 (int2)         CLK
@@ -58,7 +65,7 @@ beside the device.
 | AVDD, AVSS | 3.0 to 3.6 V | analog supply |
 | DVDD | 1.08 to 1.32 V | supply of the DOUT and DCLK down-shifters, shared with the decimator |
 | INP, INN | about AVDD/2 | bridge outputs, ±25 mV |
-| VCM | 1.1 V | common-mode reference, 100 nF off chip |
+| VCM | 1.1 V from 50 Ohm, 100 nF off chip | common-mode reference. It takes back the amplifier's signal current at DC: it sinks up to 117 uA at +25 mV and sources up to 115 uA at -25 mV (ff, 3.3 V, 27 C, supply bench of the CI run below). The gain and the transfer below hold with the benches' 50 Ohm source. A resistive divider moves VCM with the signal, and int1 reads that move against its absolute DAC levels as input |
 | REFP, REFN | 1.45 V, 0.75 V | DAC references, 100 nF off chip |
 | IBIAS | 5 uA into the pin | bias current |
 | CLK | 0 to AVDD, 1.024 MHz | modulator clock, decision on the rising edge |
@@ -67,11 +74,12 @@ beside the device.
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone of commit e10fbbe on
-2026-12-25. signoff/kitad.toml ended in SIGNOFF PASS, and signoff/int1.toml in SIGNOFF OPEN on the
-one item that signoff/pending lists for it (the kit's recommended MIM area, below). All five
-planted faults were caught (three in circuits, one of them through the model's SNDR, one in the
-layout and one in the logic). int1 (ddcc_int1 with R1, R2 and C1) runs from its
+Every figure below comes from the CI run of `make test` on a clean clone of commit 9eb02fe on
+2026-12-26, which exited 0. signoff/kitad.toml ended in SIGNOFF OPEN on the items that
+signoff/pending lists for it (the sndr, idd and amp_harmonics rows, and the REFN gate fault, which
+its open sndr row cannot show), and signoff/int1.toml in SIGNOFF OPEN on the one item listed for it
+(the kit's recommended MIM area, below). The other four planted faults were caught (two in
+circuits, one in the layout and one in the logic). int1 (ddcc_int1 with R1, R2 and C1) runs from its
 extracted layout, and every other block from its schematic (leaf cells netlisted from xschem with
 estimated wire loads, levels above as SPICE). The SNDR and agreement rows come from the model,
 whose parameters the same run took from block benches at each corner. The worst value over the
@@ -87,8 +95,8 @@ row and the main curves.
 | int1_pole | ≤ 0.01 | 0.00099 | fast_hot | schematic, int1 extracted | met |
 | int2_pole | ≤ 0.01 | 0.00075 | fast_hot | schematic, int1 extracted | met |
 | noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | .noise estimate, schematic, int1 extracted | met |
-| sndr, 12.5 mV at 200 Hz | ≥ 68 dB (stretch 72) | 69.97 dB | fast_hot | model | met, stretch missed |
-| idd at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | schematic, int1 extracted | met |
+| sndr, 12.5 mV at 200 Hz, nominal devices | ≥ 68 dB (stretch 72) | 61.11 dB | fast_hot | model | missed, listed |
+| idd at 3.3 V and 27 C, worst of -25, 0 and +25 mV | ≤ 0.3 mA | 0.350 mA at +25 mV | ff devices | schematic, int1 extracted | missed, listed |
 | converts | ≤ 0.06 | 0.0152 | tt | schematic, int1 extracted | met |
 | monotonic | ≥ 0.0066 | 0.573 | slow_cold | schematic, int1 extracted | met |
 | no_clip | ≤ 50 mV | 40.0 mV | fast_hot | schematic, int1 extracted | met |
@@ -100,16 +108,29 @@ row and the main curves.
 | flow slack, setup and hold, slow corner | ≥ 0 ns | 454.16, 0.287 ns | | OpenROAD | met |
 | flow slack, setup and hold, fast corner | ≥ 0 ns | 456.54, 0.121 ns | | OpenROAD | met |
 | dac_edge (project row) | within ±8 uV | 5.83 uV | fast_hot | schematic, int1 extracted | met |
+| amp_harmonics, harmonics 2 to 10 at the tone (project row) | ≤ -74 dB | -61.81 dB | fast_hot | schematic, int1 extracted as load | missed, listed |
 | recovery (project row) | ≤ 50 us | 18.2 us | slow_cold | schematic, int1 extracted | met |
 | int1_gain of the drawn cell alone (int1 configuration) | ≥ 40 dB | 60.05 dB | fast_hot | extracted layout | met |
 
 At tt the 300-cycle bitstream means of the transistor channel are -0.5800, 0.0000 and +0.5867 at
 -20, 0 and +20 mV, against -0.5714, 0 and +0.5714 for a full scale of 35 mV, and the model's are
--0.5800 and +0.5867 at ±20 mV. The model's SNDR is 71.01 dB at slow_cold and 69.97 dB at fast_hot (73.00 and 73.87 dB
-without noise), so the stretch row of 72 dB is missed by noise at both corners. At tt, which no
-row asks for, `signoff sim` of the model_sndr bench at commit 7077cfa gave 70.73 dB. With the
-nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB (`make model` at commit
-f1394ed, whose model and driver are unchanged since).
+-0.5800 and +0.5867 at ±20 mV.
+
+The model's SNDR is 66.93 dB at slow_cold and 61.11 dB at fast_hot (68.04 and 61.35 dB without
+noise). For the tone the model takes the amplifier's response from the amp_tone bench at each
+corner, whose harmonics 2 to 10 read -61.81, -65.26 and -67.65 dB at fast_hot, tt and slow_cold.
+At each zero crossing of its output current the amplifier's class AB stage hands the current over
+between its PMOS and NMOS devices, and the charge of that gate swing reaches the input pairs as an
+error, which a DC transfer does not show. The design notes on the amplifier record four attempts
+at the repair, none of which held every other row. With the nominal parameters of
+model/ideal.json, quantisation alone gives 95.98 dB (`make model` on the model of commit 9eb02fe).
+
+The supply current is 0.350, 0.340 and 0.329 mA at +25 mV with ff, tt and ss devices (3.3 V,
+27 C), against 0.246 mA at 0 mV and 0.233 mA at -25 mV (ff). At a positive input the class AB X
+and Z sources take the signal current of R1a and R2a from AVDD, and VCM sinks it (117 uA at
++25 mV, ff). A sign-off run on a copy with 1 kOhm units met the row (0.292 mA), but the resistance
+at VA, 11 R2a, grew with them, and int1's DAC edges then moved the dac_edge row out of its ±8 uV,
+so the units stay at 0.5 kOhm and the row is listed (design notes on the amplifier).
 
 The noise bench prints the split of the 2.24 uV by the groups of the noise budget:
 
@@ -126,9 +147,8 @@ The noise bench prints the split of the 2.24 uV by the groups of the noise budge
 | the rest | 0.47 | 4.5 % |
 
 The dac_edge row is met since the comparator's DB driver rises slowly on purpose, which moves a
-falling Y2 edge about 1.2 ns later and takes that much of int1's rise-to-fall residue out. The
-same change raised the model's SNDR by 2.5 to 4.1 dB at slow_cold and fast_hot (design notes on
-ddcc_int1).
+falling Y2 edge about 1.2 ns later and takes that much of int1's rise-to-fall residue out (design
+notes on ddcc_int1).
 
 ![Model output spectra](doc/plots/spectrum.png)
 
@@ -138,16 +158,17 @@ ddcc_int1).
 
 ![Start-up at tt](doc/plots/startup_tt.png)
 
-The plots come from the CI run of commit e10fbbe and are written by doc/plots/make_plots.py
+The plots come from the CI run of commit 9eb02fe and are written by doc/plots/make_plots.py
 (which needs matplotlib), which also draws the noise density and a recovery from int1's rail for
 the datasheet. In the start-up plot the integrators are held at VCM until the hold lets go, and VA
 shows the kick of each DAC edge through int1's input pair.
 
-In that run a 320-cycle channel transient took 381 to 456 s (tt 394 to 449 s, slow_cold 411 to 456 s, fast_hot 381 to 418 s) of CPU, over the budget of 4 CPU minutes,
-which is listed as open. The whole CI run took 36 minutes of wall time on 8 cores, against the
-30 minutes that CI aims at, most of it in the channel and agreement benches (three and two
-320-cycle transients a corner). The corner crossings, run once outside CI on the schematic of
-commit 49e55bb, are in doc/crossings.md.
+In that run a 320-cycle channel transient took 443 to 529 s of CPU (tt 482 to 512 s, slow_cold
+477 to 529 s, fast_hot 443 to 529 s), over the budget of 4 CPU minutes, which is listed as open.
+The whole CI run took 51 minutes of wall time and 261 CPU minutes on 8 cores, against the 30
+minutes that CI aims at, most of it in the channel and agreement benches (three and two 320-cycle
+transients a corner) and in the planted faults. The corner crossings, run once outside CI on the
+schematic of commit 49e55bb, are in doc/crossings.md.
 
 ## int1 layout
 

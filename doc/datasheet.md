@@ -36,7 +36,7 @@ the DAC level drives each integrator's Y2.
 | AVDD, AVSS | 3.0 to 3.6 V | analog supply |
 | DVDD | 1.08 to 1.32 V | supply of the DOUT and DCLK down-shifters, shared with the decimator |
 | INP, INN | about AVDD/2 | bridge outputs, ±25 mV |
-| VCM | 1.1 V | common-mode reference, 100 nF off chip |
+| VCM | 1.1 V from 50 Ohm, 100 nF off chip | common-mode reference. It takes back the amplifier's signal current at DC: it sinks up to 117 uA at +25 mV and sources up to 115 uA at -25 mV (ff, 3.3 V, 27 C, supply bench of the CI run below). The gain and the transfer below hold with the benches' 50 Ohm source |
 | REFP, REFN | 1.45 V, 0.75 V | DAC references, 100 nF off chip |
 | IBIAS | 5 uA into the pin | bias current |
 | CLK | 0 to AVDD, 1.024 MHz | modulator clock, decision on the rising edge |
@@ -62,22 +62,26 @@ rising edge, half a period after the comparator decides. Its ports are:
 | DVDD | 1.08 to 1.32 V |
 | temperature | -40 to 105 C |
 | IBIAS | 5 uA |
-| VCM | 1.1 V |
+| VCM | 1.1 V from a source of 50 Ohm, as on the benches, sinking up to 117 uA and sourcing up to 115 uA at DC over ±25 mV. A source of higher impedance, such as a resistive divider, lets VCM move with the signal, and int1 reads that move against its absolute DAC levels as input, so the gain and transfer below no longer hold |
 | REFP, REFN | 1.45 V, 0.75 V |
 | CLK | 1.024 MHz |
 | bridge | 4 arms of 5 kOhm |
 | signal range | ±25 mV |
 | full scale | ±35 mV |
 
+Beyond full scale the hold re-arms and lets go in turn, and the bitstream mean falls back inside
+the range, so an overload or an open bridge arm reads like a valid input, and a full-scale reading
+cannot be used to detect such a fault.
+
 ## Performance
 
-Every figure below comes from the CI run of `make test` on a clean clone of commit e10fbbe on
-2026-12-25. In that run int1 (ddcc_int1 with R1, R2 and C1) was simulated from its extracted
+Every figure below comes from the CI run of `make test` on a clean clone of commit 9eb02fe on
+2026-12-26. In that run int1 (ddcc_int1 with R1, R2 and C1) was simulated from its extracted
 layout and every other block from its schematic, with the leaf cells netlisted from xschem with
 estimated wire loads. The noise figure is a .noise estimate on the same netlists, since ngspice has
 no periodic noise analysis and its devices are silent in a transient. The SNDR comes from the
 real-number model, whose parameters the same run took at each corner from block benches on the
-same netlists, with noise shaped from that corner's .noise spectrum. Each row gives the worst value
+same netlists, the amplifier's response to the tone among them, with noise shaped from that corner's .noise spectrum. Each row gives the worst value
 over the corners of its run, with its corner, against the specification's limit (or the project's
 own limit where marked).
 
@@ -90,8 +94,8 @@ own limit where marked).
 | int1 pole over unity-gain frequency | ≤ 0.01 | 0.00099 | fast_hot | schematic, int1 extracted, AC | met |
 | int2 pole over unity-gain frequency | ≤ 0.01 | 0.00075 | fast_hot | schematic, int1 extracted, AC | met |
 | input noise, 1 Hz to 2 kHz | ≤ 2.5 uV rms | 2.24 uV rms | tt | .noise estimate, schematic, int1 extracted | met |
-| SNDR, 200 Hz at 12.5 mV, OSR 256 | ≥ 68 dB (stretch 72) | 69.97 dB (71.01 at slow_cold) | fast_hot | model | met, stretch missed |
-| supply current at 3.3 V and 27 C | ≤ 0.3 mA | 0.246 mA | fast_hot | schematic, int1 extracted, transient | met |
+| SNDR, 200 Hz at 12.5 mV, OSR 256, nominal devices | ≥ 68 dB (stretch 72) | 61.11 dB (66.93 at slow_cold) | fast_hot | model with the amplifier's tone response | missed, listed |
+| supply current at 3.3 V and 27 C, worst of -25, 0 and +25 mV | ≤ 0.3 mA | 0.350 mA at +25 mV | ff devices | schematic, int1 extracted, transient | missed, listed |
 | transfer error of the bitstream mean | ≤ 0.06 | 0.0152 | tt | schematic, int1 extracted, transient | met |
 | smaller rise of the mean (monotonic) | ≥ 0.0066 | 0.573 | slow_cold | schematic, int1 extracted, transient | met |
 | X tracking error (no clip) | ≤ 50 mV | 40.0 mV | fast_hot | schematic, int1 extracted, transient | met |
@@ -103,20 +107,35 @@ own limit where marked).
 | decimator route violations | 0 | 0 | | stock OpenROAD flow | met |
 | decimator setup and hold slack, 5 % derate | ≥ 0 ns | 454.16 and 0.287 ns (slow), 456.54 and 0.121 ns (fast) | | stock OpenROAD flow | met |
 | DAC edge error, second difference (project) | within ±8 uV | 5.83 uV | fast_hot | schematic, int1 extracted, transient | met |
+| amplifier harmonics 2 to 10 at the tone (project) | ≤ -74 dB | -61.81 dB | fast_hot | schematic, int1 extracted as load, transient | missed, listed |
 | recovery from a rail (project) | ≤ 50 us | 18.2 us | slow_cold | schematic, int1 extracted, transient | met |
 | int1 DC gain of the drawn cell alone | ≥ 40 dB | 60.05 dB | fast_hot | extracted layout | met |
 
-The model gives 70.73 dB at tt, which no row asks for (`signoff sim` of the model_sndr bench at
-commit 7077cfa, the same netlists). At tt the transistor channel's 300-cycle bitstream means are -0.5800, 0.0000 and +0.5867 at -20, 0 and +20 mV,
-against -0.5714, 0 and +0.5714 for a full scale of 35 mV. The model run without noise gives
-73.00 dB at slow_cold and 73.87 dB at fast_hot, so noise takes 2 to 4 dB and the stretch row is
-missed. With the nominal parameters of model/ideal.json, quantisation alone gives 95.98 dB
-(`make model` at commit f1394ed, whose model and driver are unchanged since). DOUT settles 487.22 ns before DCLK rises and holds 487.49 ns after it (channel
-bench, tt).
+At tt the transistor channel's 300-cycle bitstream means are -0.5800, 0.0000 and +0.5867 at -20, 0
+and +20 mV, against -0.5714, 0 and +0.5714 for a full scale of 35 mV. DOUT settles 487.22 ns before
+DCLK rises and holds 487.49 ns after it (channel bench, tt).
+
+The SNDR row is judged on nominal devices, and the channel misses it. For the tone the model takes
+the amplifier's own response from the amp_tone bench at each corner (the amplifier on the bridge,
+int1 as its load), whose harmonics 2 to 10 read -61.81, -65.26 and -67.65 dB at fast_hot, tt and
+slow_cold. At each zero crossing of the output current the class AB X and Z stage hands the current
+over between its PMOS and NMOS devices, and the charge of that gate swing reaches the input pairs
+as an error. The model run without noise gives 61.35 dB at fast_hot and 68.04 dB at slow_cold, so
+the amplifier's harmonics, not the noise, set the figure. With the amplifier's mismatch the PMOS and
+NMOS halves of the class AB stage copy the X current with different gain, the Y1 loop multiplies
+the difference by 11, and in a mismatch run of the amplifier's transfer at slow_cold the SNDR fell
+below 68 dB in most samples. With the nominal parameters of model/ideal.json, quantisation alone
+gives 95.98 dB (`make model` on the model of commit 9eb02fe).
+
+The supply current is 0.350, 0.340 and 0.329 mA at +25 mV with ff, tt and ss devices (3.3 V,
+27 C), 0.246 mA at 0 mV and 0.233 mA at -25 mV (ff). At a positive input the class AB X and Z
+sources take the signal current of R1a and R2a from AVDD, and it leaves through VCM. The design
+notes on the amplifier record the attempts at both repairs and why none of them held every other
+row.
 
 In the same run int1's layout passed LVS and the kit's DRC deck except MIM.gR, the kit's
 recommended MIM area for a whole chip, which int1's C1 alone exceeds. That rule stays open, and so
-does the CPU time of a 320-cycle channel transient (381 to 456 s (tt 394 to 449 s, slow_cold 411 to 456 s, fast_hot 381 to 418 s) against 4 minutes); both are in
+does the CPU time of a 320-cycle channel transient (443 to 529 s against 4 minutes); both are in
 signoff/pending with their reasons.
 
 ## Curves
@@ -124,7 +143,8 @@ signoff/pending with their reasons.
 ![Model output spectra](plots/spectrum.png)
 
 The bitstream spectra of the model at slow_cold and fast_hot for the 12.5 mV, 200 Hz tone, 204,800
-cycles with a 4-term Blackman-Harris window (CI run of e10fbbe). The band edge is at 2 kHz.
+cycles with a 4-term Blackman-Harris window (CI run of 9eb02fe). The harmonics of the 200 Hz tone
+are the amplifier's. The band edge is at 2 kHz.
 
 ![Transfer](plots/transfer.png)
 
@@ -168,7 +188,7 @@ sg13_hv MOS. The bridge common mode sits at AVDD/2 and the integrators work arou
 so both pairs are PMOS, each in its own N-well tied to its tail, which keeps the bulk on the
 common source as in the paper. We put both bridge inputs on one pair (Y3 and Y2) and Y1 with X on
 the other, so CMRR rests on one tail's impedance instead of the match of two pairs, which is the
-published circuit's limit (section 2, eq. 6). The worst of 30 mismatch samples gives 105.6 dB (CI run of e10fbbe, schematic with int1 extracted).
+published circuit's limit (section 2, eq. 6). The worst of 30 mismatch samples gives 105.6 dB (CI run of 9eb02fe, schematic with int1 extracted).
 Every well that moves with a signal carries its junction capacitance in the schematic.
 
 **Higher Z-terminal resistance.** The integrator is lossless when R2 || Rz = R1 + Rx (section 3,
@@ -179,14 +199,14 @@ and by the clock), and nothing is trimmed, so R2/Rz and Rx/R1 must both stay a s
 a percent at every corner. We cascode the X and Z branches alike (MPC and MNC in each), so Z has a
 high output resistance, the X branch's own conductance is repeated in Z and cancels, and
 alpha = Iz/Ix stays at 1. Rx is set by the X loop's gain, so in int1 the mirror is cascoded on
-both sides to keep that gain with R1 at 25 kOhm. The integrators bench of the CI run of e10fbbe
+both sides to keep that gain with R1 at 25 kOhm. The integrators bench of the CI run of 9eb02fe
 reads Rx/R1 of 0.062, 0.050 and 0.098 % at tt, slow_cold and fast_hot (int1 extracted), and the
 net loss leaves int1 at 60.05 dB and int2 at 62.4 dB at their worst corner.
 
 **Input-pair area for offset and noise.** The published pair devices are 39/1.04 um (Table 1).
 The amplifier's pairs are 4000/10 um (40,000 um2 a device) on 25 uA tails, int1's are 400/1 um
 (400 um2) on 25 uA tails with 25 kOhm of degeneration a side, and int2's are 20/2 um with six
-50 kOhm units a side, because int2's errors are divided by int1's gain. In the CI run of e10fbbe
+50 kOhm units a side, because int2's errors are divided by int1's gain. In the CI run of 9eb02fe
 the offset reads -0.81 to +0.72 mV (mean ± 3 sigma of 30 samples, tt) and the input noise 2.24 uV
 rms, of which the amplifier pairs give 0.79 uV and int1's pairs 0.48 uV (.noise, int1
 extracted). The largest share, 1.49 uV, comes from int1's output devices, whose noise reaches the

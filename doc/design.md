@@ -99,10 +99,12 @@ an overload.
 Records too long for the transistor channel, above all the 204,800-cycle SNDR run, go through a
 real-number SystemVerilog model in Icarus (model/), one module a block. At each corner the
 model_sndr and agreement benches first run the block benches (kitad/characterise.py) through the
-same cells as every other bench, int1 extracted, and fit the amplifier's transfer, each
+same cells as every other bench, int1 extracted, and fit the amplifier's DC transfer, each
 integrator's Z current against its input at both DAC states, its capacitance and loss, the
-equivalent delay of each DAC edge against VA, the DAC levels and the comparator's threshold. The
-noise enters as a seeded sequence shaped from the corner's .noise spectrum. The model notes give
+equivalent delay of each DAC edge against VA, the DAC levels and the comparator's threshold. For
+the tone the amplifier enters as the Fourier series of its own transient response to that tone
+(the amp_tone bench), because its class AB stage distorts in time what its DC transfer does not
+show. The noise enters as a seeded sequence shaped from the corner's .noise spectrum. The model notes give
 the equations and the measurement behind each parameter.
 
 ## Decimator

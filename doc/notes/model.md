@@ -13,11 +13,18 @@ All voltages are taken against VCM = 1.1 V, in volts, and every other quantity i
 
 | block | module | equation |
 |---|---|---|
-| bridge and amplifier | amplifier.sv | u = vin(t) + n(t), va = a0 + a1 u + a2 u^2 + a3 u^3 |
+| bridge and amplifier, DC input | amplifier.sv | u = vin + n(t), va = a0 + a1 u + a2 u^2 + a3 u^3 |
+| bridge and amplifier, the tone | amplifier.sv | va = c0 + sum over k = 1 to 10 of (ck cos(2 pi k f t) + sk sin(2 pi k f t)) + a1 n(t) |
 | int1, int2 | integrator.sv | C dv/dt = i(w, d) + g v, w = x - vdac[d], i(w, d) = c0[d] + c1[d] w + c2[d] w^2 + c3[d] w^3, v held in [low, high] |
 | DAC edge | integrator.sv | C v steps by -(i_after - i_before) tau_edge(x), tau_edge(x) = p0 + p1 x + p2 x^2, one polynomial for rising and one for falling Y2 edges |
 | comparator | comparator.sv | d = (v_int2 > offset) at each rising clock edge t_k = 10 ns + k T |
 | DAC | dac.sv | vdac_int1[d] and vdac_int2[d], D = 1 puts the higher level on both integrators |
+
+For the tone, va is the Fourier series of the transistor amplifier's own response to that tone at
+the corner, so that what the amplifier does in time (the charge of its class AB hand-over at each
+zero crossing, which a DC sweep does not see) reaches the loop. A run of any other tone, or with a
+DC offset on the tone, stops with an error, since the series holds for one input only. The noise
+rides on the tone through the small-signal gain a1.
 
 x is VA for int1 and int1's v for int2. The loss g is signed, and a positive g is regenerative. i is
 the Z current as measured, so the common-mode sensitivity of the signal pair (c1 differing between
@@ -44,13 +51,14 @@ The block benches write one JSON file a corner, and model/ideal.json holds the d
 values, written by hand. kitad/model.py rejects a file with a missing or unknown key, a list of the
 wrong length, a value that is not a finite number, a capacitance that is not positive, an empty
 clip range or DAC levels whose D = 1 level is not the higher one. The noise spectrum may be left out
-for a noiseless model.
+for a noiseless model, and the tone response for DC runs only.
 
 | key | meaning | how it is measured | ideal.json |
 |---|---|---|---|
 | period | clock period T | bench clock | 976.5625 ns |
 | vcm | common-mode reference | bench source | 1.1 V |
 | amplifier.a0 to a3 | DC transfer from the bridge to VA | DC sweep of the bridge difference over ±30 mV with int1 as load and a VCM network of its own, VA taken against the VCM source, cubic fit | 0, 10, 0, 0 |
+| tone.amplitude, tone.frequency, tone.cosine, tone.sine | the amplifier's response to the tone: its input and the terms c0 to c10 and s1 to s10 of VA | the amp_tone deck (the amplifier on the bridge's Thevenin equivalent with the tone, int1 as load, 0.2 us steps), VA against the VCM source over the last whole period after 1 ms, drift across the period taken out (kitad/tone.py) | 12.5 mV, 200 Hz, s1 = 0.125 V, the rest 0 |
 | noise.frequency, noise.density | input-referred spectrum at the bridge (V/sqrt(Hz), one-sided) | the noise bench's .noise of amplifier and int1, run from 1 Hz to 1 MHz | absent |
 | int1.cap, int2.cap | capacitance at Z | imaginary part of the AC current into the source that holds Z at VCM, at 10 kHz, with the next stage as load | 312 pF, 13 pF |
 | int1.current, int2.current | Z current against w at D = 0 and D = 1, coefficients c0 to c3 | Z held at VCM, Y3 swept over VCM ± 0.25 V (the bridge's ±25 mV at VA) with the real DAC holding Y2, cubic fit | c1 = 40 uS and 3.33 uS |
@@ -127,7 +135,7 @@ Every figure below comes from the model (Icarus Verilog 13.0, one core), with th
 |---|---|---|---|
 | +20 mV, ideal.json | 320 | mean of the last 300: +0.5667 (ideal +0.5714) | 0.4 s |
 | -20 mV, ideal.json | 320 | -0.5667 | 0.4 s |
-| 12.5 mV at 200 Hz, ideal.json | 204,800 | SNDR 95.98 dB (quantisation only), amplitude 0.357142 | 59 s |
+| 12.5 mV at 200 Hz, ideal.json | 204,800 | SNDR 95.98 dB (quantisation only), amplitude 0.357142 | 59 s with the cubic amplifier, 203 s with the tone response and a CI run beside it |
 
 The architecture's Modulator section expects an in-band quantisation SNR of 96.6 to 99.2 dB from an
 ideal loop over ±20 % of tau. Our 95.98 dB is below that range because a quantisation-only figure of
@@ -140,15 +148,19 @@ at phase 0, because the loop filter's zero at 1/(b2 tau1) moves with tau1.
 
 The model_sndr bench characterises the blocks at its corner and runs the tone twice, with the
 corner's noise (seed 20261225) and without. The agreement bench runs the transistor channel and
-the model from the same start. The figures are from the CI run of commit e10fbbe, int1 extracted,
-except the SNDR at tt, which no row asks for and which `signoff sim signoff/kitad.toml model_sndr
---corner tt` gave at commit 7077cfa for the record:
+the model from the same start. The figures are from the CI run of commit 9eb02fe, int1 extracted.
+No row asks for the SNDR at tt, and it was not run there; the tt gain and taus come from the
+agreement bench's block runs.
 
-| corner | amplifier gain | tau1, tau2 (periods) | sndr_db | without noise | agreement mean_diff |
-|---|---|---|---|---|---|
-| tt | 10.2217 | 8.02, 3.99 | 70.73 (outside CI) | 73.09 (outside CI) | 0 |
-| slow_cold | 10.2036 | 9.60, 4.77 | 71.01 | 73.00 | 0.0067 |
-| fast_hot | 10.2387 | 6.61, 3.29 | 69.97 | 73.87 | 0.0067 |
+| corner | amplifier gain (DC) | amplifier harmonics at the tone | tau1, tau2 (periods) | sndr_db | without noise | agreement mean_diff |
+|---|---|---|---|---|---|---|
+| tt | 10.2217 | -65.26 dB | 8.02, 3.99 | not run | not run | 0 |
+| slow_cold | 10.2036 | -67.65 dB | 9.60, 4.77 | 66.93 | 68.04 | 0.0067 |
+| fast_hot | 10.2387 | -61.81 dB | 6.61, 3.29 | 61.11 | 61.35 | 0.0067 |
+
+The noiseless figures lie within half a dB of the amplifier's harmonics alone, so at both corners
+they set the SNDR. With the amplifier's DC transfer in place of its tone response, the same model
+had given 73.00 and 73.87 dB without noise (CI run of e10fbbe).
 
 ### Sub-step check
 
@@ -173,6 +185,9 @@ use 32 sub-steps, at which halving moves the ideal SNDR by 0.16 dB and the corne
 0.04 dB.
 
 ## Run time
+
+The tone response costs about two thirds more again, because ten harmonics are evaluated at every
+sub-step: 35 s for 40,960 cycles against 21 s for a DC input (ideal.json, one core).
 
 The first version took 100 s for the 204,800-cycle run. Most of it went into automatic functions,
 which Icarus allocates on every call, and into evaluating each integrator's current twice a
