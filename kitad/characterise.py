@@ -155,9 +155,7 @@ def comparator_offset(folder):
 def tone_response(folder):
     """The amplifier's VA against VCM's source for the specification's tone, as Fourier terms."""
     table = read_table(folder / "amp_tone.txt", ["time", "out", "input"])
-    applied = tone.response(table["time"], table["input"])
-    if abs(tone.magnitudes(applied)[1] - tone.AMPLITUDE) > 0.01 * tone.AMPLITUDE:
-        raise MeasurementError("the amplifier's tone bench did not apply the specification's tone")
+    tone.check_applied(table["time"], table["input"])
     output = tone.response(table["time"], table["out"])
     return {"amplitude": tone.AMPLITUDE, "frequency": tone.FREQUENCY,
             "cosine": [float(c) for c in output.cosine], "sine": [float(s) for s in output.sine]}

@@ -114,12 +114,9 @@ def noise_summary(folder):
 
 def amp_tone(folder):
     table = read_table(Path(folder) / "amp_tone.txt", ["time", "out", "input"])
-    applied = tone.response(table["time"], table["input"])
-    size = tone.magnitudes(applied)
-    if abs(size[1] - tone.AMPLITUDE) > 0.01 * tone.AMPLITUDE or applied.sine[1] <= 0:
-        raise MeasurementError(f"the bridge tone reads {size[1] * 1e3:.4f} mV, not {tone.AMPLITUDE * 1e3} mV in phase")
+    applied = tone.check_applied(table["time"], table["input"])
     output = tone.response(table["time"], table["out"])
-    lines = [f"gain = {tone.magnitudes(output)[1] / size[1]:.5f}",
+    lines = [f"gain = {tone.magnitudes(output)[1] / applied:.5f}",
              f"harmonics_db = {tone.distortion_db(output):.2f}"]
     for k in range(2, tone.HARMONICS + 1):
         lines.append(f"h{k}_db = {tone.distortion_db(output, k, k):.2f}")

@@ -59,6 +59,15 @@ def response(time, values, frequency=FREQUENCY, harmonics=HARMONICS):
     return Response(cosine, sine)
 
 
+def check_applied(time, values):
+    """Fails unless values carry the specification's tone, in phase with sin(2 pi f t)."""
+    applied = response(time, values)
+    size = magnitudes(applied)[1]
+    if abs(size - AMPLITUDE) > 0.01 * AMPLITUDE or applied.sine[1] <= 0:
+        raise MeasurementError(f"the applied tone reads {size * 1e3:.4f} mV, not {AMPLITUDE * 1e3} mV in phase")
+    return size
+
+
 def magnitudes(coefficients):
     return np.hypot(coefficients.cosine, coefficients.sine)
 

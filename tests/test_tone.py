@@ -114,3 +114,20 @@ def test_bench_with_the_wrong_tone_fails(tmp_path, amplitude):
 def test_bench_without_table_fails(tmp_path):
     with pytest.raises(MeasurementError):
         post.amp_tone(tmp_path)
+
+
+def test_model_takes_the_terms(tmp_path):
+    from kitad import characterise
+    time, applied = run({1: (0.0, tone.AMPLITUDE)})
+    _, out = run({1: (0.001, 0.1275), 3: (0.0, -4.0e-5)}, offset=0.002)
+    write_table(tmp_path, time, out, applied)
+    terms = characterise.tone_response(tmp_path)
+    assert (terms["amplitude"], terms["frequency"]) == (tone.AMPLITUDE, tone.FREQUENCY)
+    assert terms["sine"][1] == pytest.approx(0.1275, rel=1e-5)
+    assert terms["cosine"][1] == pytest.approx(0.001, abs=1e-7)
+    assert terms["cosine"][0] == pytest.approx(0.002, abs=1e-7)
+    assert terms["sine"][3] == pytest.approx(-4.0e-5, abs=1e-8)
+    assert len(terms["cosine"]) == len(terms["sine"]) == tone.HARMONICS + 1
+    write_table(tmp_path, time, out, -applied)
+    with pytest.raises(MeasurementError):
+        characterise.tone_response(tmp_path)
