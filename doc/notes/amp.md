@@ -154,16 +154,17 @@ Each was a scratch run on a changed copy of the cell, the amp_tone bench in 0.5 
 and the block benches on the same copy, unless it names a sign-off run.
 
 1. Ru = 1 kOhm with the stage as drawn: -65.8 dB at fast_hot (1 us steps), but the noise bench
-   read 2.57 uV at tt, and with the idle halved to keep the noise the figure fell back to -63.4 dB. With the
-   drawn stage the Y1 loop also rang under int1's DAC kicks at slow_cold and -20 mV (VA moved by
-   ±90 mV against ±15 mV at Ru = 0.5 kOhm).
+   read 2.57 uV at tt, and with the idle halved to keep the noise the figure fell back to
+   -63.4 dB. With the drawn stage the Y1 loop also rang under int1's DAC kicks at slow_cold and
+   -20 mV (VA moved by ±90 mV against ±15 mV at Ru = 0.5 kOhm).
 2. Ru = 1 kOhm with MPO and MNO at 30/10 um, an idle of IB/8 over 20 kOhm of degeneration, and CZ
-   at 11.9 pF so that the 10 mV step no longer overshoots. `signoff run` of the models
-   configuration on that cell gave the supply row 0.292 mA at its worst input (ff, +25 mV), the
-   noise 2.331 uV, ia_step 0.48 % at worst, start-up 7.9 us and the offset -0.84 to +0.73 mV, all
-   met, and harmonics of -68.89, -71.06 and -71.17 dB (fast_hot, tt, slow_cold). But dac_edge read 24.5, 10.3 and -64.2 uV
-   (fast_hot, tt, slow_cold) against ±8 uV, and model_sndr 66.25 and 62.73 dB, because int1's
-   edge charge moved. With CZ at 7.8 pF dac_edge read 32.3 and -10.9 uV at fast_hot and
+   at 11.9 pF so that the 10 mV step no longer overshoots. A `signoff run` of the models
+   configuration on that cell, stopped before the channel, recovery and fault benches had
+   finished, gave the supply row 0.292 mA at its worst input (ff, +25 mV), the noise 2.331 uV,
+   ia_step 0.48 % at worst, start-up 7.9 us, the offset -0.84 to +0.73 mV and the agreement
+   0.0133 at worst, all met, and harmonics of -68.89, -71.06 and -71.17 dB (fast_hot, tt,
+   slow_cold). But dac_edge read 24.5, 10.3 and -64.2 uV (fast_hot, tt, slow_cold) against
+   ±8 uV, and model_sndr 66.25 and 62.73 dB, because int1's edge charge moved. With CZ at 7.8 pF dac_edge read 32.3 and -10.9 uV at fast_hot and
    slow_cold.
 3. A second stage in the X loop. The mirror was turned so that p is a high-impedance node, an NMOS
    transconductor from p into gate_p replaced the fold, and p got 160 kOhm in series with 50 pF of
@@ -185,7 +186,7 @@ None of these holds the sndr row at fast_hot with every other row, so the cell s
 the sndr, amp_harmonics and idd rows stand in signoff/pending. Two couplings decide the next
 step. Ru sets the resistance at VA, 11 R2a because the Y1 loop is regenerative, and int1's input
 pair kicks VA at every DAC edge, so the area of that kick doubles with Ru and dac_edge moves with
-it. And any loop gain that the X loop gains below its unity-gain frequency comes back 11 times
+it. And any extra gain that the X loop gets below its unity-gain frequency comes back 11 times
 over as slow settling of the amplifier.
 
 ## Channel transient time
